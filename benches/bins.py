@@ -1,0 +1,31 @@
+"""One conversion at the centre of each coarse bin: every DAC tap and coarse comparator in use."""
+
+import sys
+
+import converter as run
+
+
+def main():
+    setting = run.Setting.from_environment()
+    codes = [32 * coarse + 16 for coarse in range(8)]
+    halves = [codes[:4], codes[4:]]
+    decks, inputs = [], []
+    for number, half in enumerate(halves):
+        vins = [run.code_centre(half[0] - 1)] + [run.code_centre(code) for code in half]
+        decks.append(run.converter_deck(setting, f"bins{number}", vins, 16, run.analysis_nodes()))
+        inputs.append(vins)
+    found = []
+    for raw, vins in zip(run.run_all(setting, decks, 40), inputs):
+        found += run.conversions(raw, vins, setting.vdd)
+    if len(found) != len(codes):
+        sys.exit("bins: a conversion is missing")
+    errors = []
+    for code, one in zip(codes, found):
+        errors.append(abs(one.code - code))
+        run.say(f"vin {one.vin:.6f} V: C {one.coarse} F {one.fine} D {one.code}, ideal {code}")
+    print(f"max_err_lsb = {max(errors)}")
+    print(f"coarse_wrong = {sum(one.coarse != code // 32 for code, one in zip(codes, found))}")
+
+
+if __name__ == "__main__":
+    main()
