@@ -59,7 +59,7 @@ class Setting:
             f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt",
             f".lib {models}/cornerRES.lib res_typ", f".lib {models}/cornerCAP.lib cap_typ",
             f".lib {models}/cornerHBT.lib hbt_typ", f".lib {models}/cornerDIO.lib dio_tt",
-            ".option reltol=1e-4 method=gear", ".temp 27", ".param vdd=1.2"]) + "\n")
+            ".option reltol=1e-4 method=gear rshunt=1e12", ".temp 27", ".param vdd=1.2"]) + "\n")
         netlist = folder / "cells.spice"
         netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "build" / "xschem").glob("*.spice"))))
         init = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
@@ -102,7 +102,7 @@ def _sources(vdd, vins, trim):
         "* clock and reset from 50 ohm, 100 ps edges",
         f"Vclk clk_source 0 pulse(0 {vdd} {CLOCK / 2:.4e} 100p 100p {CLOCK / 2 - 100e-12:.4e} {CLOCK:.4e})",
         "Rclk clk_source clk 50",
-        f"Vreset reset_source 0 pwl(0 {vdd} 1n {vdd} 1.1n 0 {RESET_RELEASE - 0.1e-9:.4e} 0 {RESET_RELEASE:.4e} {vdd})",
+        f"Vreset reset_source 0 pwl(0 0 {RESET_RELEASE - 0.1e-9:.4e} 0 {RESET_RELEASE:.4e} {vdd})",
         "Rreset reset_source rst_n 50",
         "Vmode mode_source 0 0",
         "Rmode mode_source mode 50",
@@ -139,6 +139,7 @@ def converter_deck(setting, name, vins, trim, nodes):
              f".include {setting.header}", f".include {setting.netlist}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
     lines += [f".include {os.path.expandvars(KIT_CELLS)}", f".include {ROOT}/build/rtl/adc_timing.spice"]
+    lines += _options(setting, "xdut.xsub.", ["xdut.vop", "xdut.von"])
     lines += _sources(setting.vdd, vins, trim)
     lines += ["* the converter",
               f"Xdut vin refp refn ibias clk rst_n mode {trims} capc capf {ct}",
@@ -147,11 +148,53 @@ def converter_deck(setting, name, vins, trim, nodes):
     saved = ["v(vin)", "v(clk)", "v(refp)", "v(refn)", "v(ibias)", "i(vsupply)", "i(vrefp)", "i(vrefn)", "i(vclk)",
              "v(capc)", "v(capf)", "v(dv)", "v(ovr)"] + [f"v(d{k})" for k in range(8)] + [f"v(ct{k})" for k in range(7)]
     saved += [f"v(ft{k})" for k in range(48)] + [f"v({node})" for node in nodes]
-    lines += [".control", "set num_threads=1", "set filetype=binary", "save " + " ".join(saved),
-              f"tran 20p {stop:.4e}", f"write {name}.raw", "quit", ".endc", ".end"]
+    lines += _control(name, saved, stop)
     path = setting.folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
+
+
+def _options(setting, subtractor, outputs):
+    """Solver settings of the long runs, and the start of the subtractor's common-mode loop."""
+    # The default reltol of 1e-3 and the KLU solver: the operating point of the whole converter
+    # converges only so, and a conversion costs a fifth of the time it takes at 1e-4.
+    lines = [".option reltol=1e-3 klu"]
+    # CMC and the summing nodes have no DC path, so the operating point leaves the subtractor's
+    # outputs at a rail and the switched-capacitor loop needs five conversions to pull them back.
+    # Start them where the loop holds them: CMC a few mV above VBN, the rest at VCM.
+    levels = bias_levels(setting)
+    lines.append(f".ic v({subtractor}cmc)={levels['vbn'] + 0.004:.4f}")
+    nodes = [f"{subtractor}sump", f"{subtractor}sumn", *outputs]
+    lines.append(".ic " + " ".join(f"v({node})={levels['vcm']:.4f}" for node in nodes))
+    return lines
+
+
+def bias_levels(setting):
+    """The bias block's levels at this corner, from an operating point of that block alone."""
+    folder = setting.folder
+    deck = folder / "bias_levels.sp"
+    deck.write_text("\n".join([
+        "* bias levels", f".include {setting.header}", f".include {setting.netlist}",
+        f"Vsupply vdd 0 {setting.vdd}", "Vground vss 0 0", "Vrefp refp 0 1.0", "Vrefn refn 0 0.2", "Ibias 0 ibias 10u",
+        "Xbias ibias refp refn vcm vbn vbp iv2d vdd vss bias", "Vsink iv2d_load 0 0.6", "Rsink iv2d iv2d_load 1k",
+        ".control", "set num_threads=1", "op", "print v(vbn) v(vbp) v(vcm)", ".endc", ".end"]) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=600)
+    levels = {}
+    for line in done.stdout.split("\n"):
+        words = line.replace("(", " ").replace(")", " ").split()
+        if len(words) == 4 and words[0] == "v" and words[2] == "=":
+            levels[words[1]] = float(words[3])
+    if set(levels) != {"vbn", "vbp", "vcm"}:
+        raise RuntimeError(f"bias levels: the operating point gave {levels}; see {folder}")
+    return levels
+
+
+def _control(name, saved, stop):
+    # The encoder's bridges would cut trtol to 1 for the whole circuit; its inputs are read only
+    # at its capture strobes, long after they settle, so the analog steps keep the usual trtol.
+    # The step is left free between edges, where a fixed maximum step cost most of the time.
+    return [".control", "set num_threads=1", "set xtrtol=7", "set filetype=binary", "save " + " ".join(saved),
+            f"tran 500p {stop:.4e}", f"write {name}.raw", "quit", ".endc", ".end"]
 
 
 def run_all(setting, decks, minutes):
@@ -175,7 +218,7 @@ def run_all(setting, decks, minutes):
 
 def line_nodes(stage):
     """The UP-path and DN-path nodes at the input of delay comparator `stage`."""
-    return f"xdut.xvdl.a{stage + 24}", f"xdut.xvdl.b{stage + 24}"
+    return f"xdut.xvdl.u{stage + 25}", f"xdut.xvdl.d{stage + 25}"
 
 
 def preamp_nodes(index):
@@ -253,6 +296,7 @@ def chain_deck(setting, name, vin, coarse_codes, trim):
     lines = [f"* {name}: residue chain, coarse codes {coarse_codes}, trim {trim}",
              f".include {setting.header}", f".include {setting.netlist}",
              f".include {ROOT}/spice/sub.spice", f".include {ROOT}/spice/vdl.spice"]
+    lines += _options(setting, "xsub.", ["vop", "von"])
     lines += _sources(setting.vdd, [vin] * frames, trim)
     lines += ["* phases as the timing logic makes them (ns into each conversion)"]
     for phase, rise, fall in (("phe", 0.0, 9.375), ("phs", 0.4, 9.8), ("phr", 10.2, 50.0), ("en", 18.75, 46.875),
@@ -275,16 +319,15 @@ def chain_deck(setting, name, vin, coarse_codes, trim):
         "Xdac " + " ".join(f"ct{k}" for k in range(7)) + " en t1 t3 t5 t7 t9 t11 t13 t15 vs vdd vss dac_sel",
         "Xsub vs vcm vop von phe phs phr vbn vbp vdd vss sub",
         f"Xtrim iv2d {trims} ibt vdd vss v2d_bias",
-        "Xv2d vop von ibt launch pre up dn vbn vbp vdd vss v2d",
-        f"Xvdl up dn pre vbn vbp {ft} vdd vss vdl",
+        "Xv2d vop von ibt launch up dn vdd vss v2d",
+        f"Xvdl up dn vbn vbp {ft} vdd vss vdl",
         "* comparator inputs on the sampled node, and the encoder's load on the fine lines",
         "XWVS vs vss cparasitic C=340f",
     ]
     lines += [f"XWFT{k} ft{k} vss cparasitic C=10f" for k in range(48)]
     saved = ["v(launch)"] + [f"v({node})" for stage in range(STAGES) for node in line_nodes(stage)]
     saved = [node.replace("xdut.", "") for node in saved] + [f"v(ft{k})" for k in range(48)] + ["v(vop)", "v(von)"]
-    lines += [".control", "set num_threads=1", "set filetype=binary", "save " + " ".join(saved),
-              f"tran 20p {stop:.4e}", f"write {name}.raw", "quit", ".endc", ".end"]
+    lines += _control(name, saved, stop)
     path = setting.folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -1,4 +1,4 @@
-opamp_lg: differential and common-mode loop gain of the subtractor's op-amp in its amplify configuration
+opamp_lg: differential and common-mode loop gain of the subtractor's op-amp in its amplify and reset configurations
 
 * supplies, references and bias
 VDD vdd 0 {vdd}
@@ -26,12 +26,14 @@ VPHR phr 0 {vdd}
 * feedback network as in the subtractor
 XCSP1 sump vs cap_cmim w=10.45u l=10.45u m=1
 XCSP2 sump vs cap_cmim w=10.45u l=10.45u m=1
-XCSN1 sumn vcm cap_cmim w=10.45u l=10.45u m=1
-XCSN2 sumn vcm cap_cmim w=10.45u l=10.45u m=1
+XCSN1 sumn csb cap_cmim w=10.45u l=10.45u m=1
+XCSN2 sumn csb cap_cmim w=10.45u l=10.45u m=1
+XRSB csb 0 0 rppd w=4u l=2u m=1 b=0
 XCFP sump outp cap_cmim w=10.45u l=10.45u m=1
 XCFN sumn outn cap_cmim w=10.45u l=10.45u m=1
 XMRP sump phe outp 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
 XMRN sumn phe outn 0 sg13_lv_nmos w=4u l=0.5u ng=2 m=1
+XMD sump phe sumn 0 sg13_lv_nmos w=4.5u l=0.5u ng=2 m=1
 XPSP sump 0 cparasitic C=15f
 XPSN sumn 0 cparasitic C=15f
 XPOP outp 0 cparasitic C=30f
@@ -71,7 +73,9 @@ VINC injc 0 dc 0 ac 0
 ECMDC cmdc 0 vol='v(vbn)+0.3*tanh(((v(outp)+v(outn))/2-v(vcm))/0.3)'
 LCMDC cmdc cmc 1G
 
-.save v(sump) v(sumn) v(ainp) v(ainn) v(cmc) v(acmc) v(outp) v(outn)
+* a starting guess for every operating point: the outputs low are a second DC state of this bench
+.nodeset v(outp)=0.6 v(outn)=0.6 v(sump)=0.6 v(sumn)=0.6 v(ainp)=0.6 v(ainn)=0.6
+.save v(sump) v(sumn) v(ainp) v(ainn) v(cmc) v(acmc) v(outp) v(outn) v(vdd)
 .control
 set num_threads=1
 op
@@ -108,5 +112,30 @@ meas ac cm_ugf_hz when lgc_db=0
 meas ac lgc_deg_ugf find lgc_deg at=cm_ugf_hz
 let cm_pm_deg = 180+lgc_deg_ugf
 print cm_pm_deg
+
+* reset configuration: divider switches on, Cb on the outputs; differential loop again
+op
+let vdd_level = v(vdd)
+alter @vphe[dc] = vdd_level
+alter @vphs[dc] = vdd_level
+alter vphr dc = 0
+alter vinc ac=0
+alter rcm 1m
+alter ccm 1e-30
+alter cip 1
+alter cin 1
+alter rip 1e15
+alter rin 1e15
+alter vinp ac=0.5
+alter vinn ac=-0.5
+ac dec 40 10k 10g
+let lgr = -(v(sump)-v(sumn))/(v(ainn)-v(ainp))
+let lgr_db = db(lgr)
+let lgr_deg = 180/pi*cph(lgr)
+meas ac reset_dc_loop_gain_db find lgr_db at=10k
+meas ac reset_ugf_hz when lgr_db=0
+meas ac lgr_deg_ugf find lgr_deg at=reset_ugf_hz
+let reset_pm_deg = 180+lgr_deg_ugf
+print reset_pm_deg
 .endc
 .end

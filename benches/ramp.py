@@ -1,6 +1,7 @@
 """Ramp of 32 conversions at 1 LSB steps on the code centres 112 to 143, around the coarse step at 0.6 V."""
 
 import argparse
+import resource
 import sys
 
 import converter as run
@@ -44,7 +45,10 @@ def ramp(setting, codes, trim, chunks, minutes, prefix):
         vins = [run.code_centre(piece[0] - 1)] + [run.code_centre(code) for code in piece]
         decks.append(run.converter_deck(setting, f"{prefix}{number}", vins, trim, run.analysis_nodes()))
         inputs.append(vins)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
     raws = run.run_all(setting, decks, minutes)
+    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
+    print(f"cpu_s_per_conversion = {cpu / sum(len(vins) for vins in inputs):.1f}")
     found, powers = [], []
     for raw, vins in zip(raws, inputs):
         found += run.conversions(raw, vins, setting.vdd)

@@ -74,6 +74,14 @@ let vd_pos_mv = 1000*vd_pos
 let vd_neg_mv = 1000*vd_neg
 let cm_out_mv = 1000*cm_out
 let reset_left_mv = 1000*vd_reset
+* each residue follows one of the other sign, so memory of the last conversion shows here
+let gain_err_pos_mv = 1000*abs(vd_pos-2*(vs_pos_sample-vs_pos_dac))
+let gain_err_neg_mv = 1000*abs(vd_neg-2*(vs_neg_sample-vs_neg_dac))
+let gain_err_mv = gain_err_pos_mv
+if gain_err_neg_mv > gain_err_pos_mv
+  let gain_err_mv = gain_err_neg_mv
+end
+print gain_err_mv gain_err_pos_mv gain_err_neg_mv
 print err_mv vd_mv vd_ideal_mv err_pos_mv err_neg_mv vd_pos_mv vd_neg_mv cm_out_mv reset_left_mv
 .endc
 .end

@@ -75,7 +75,8 @@ test or run of this project that covers it.
      - At ss_cold and the low-current trim end the vernier edges are still in
        flight at the old 46.9 ns capture and are erased by a reset at 50 ns.
      - serious
-     - Lines reset and comparators precharged from 25.0 to 34.4 ns; FT is
+     - LAUNCH falls at 25.0 ns, and its falling edge clears both lines and
+       precharges every delay comparator before the launch at 37.5 ns; FT is
        captured 18.75 ns after launch (56.25 ns, in the next conversion); D is
        valid 56.25 ns after the start of its track.
      - ``ramp`` at ss_cold; the timing logic's phases in ``startup``.
@@ -111,8 +112,10 @@ test or run of this project that covers it.
    * - DR-13
      - The correction budget at the 7 mV sigma row adds up to 31 mV.
      - minor
-     - Comparator sigma target 5 mV, systematic at most 4 mV; the op-amp offset
-       is stored in its reset.
+     - Comparator sigma target 5 mV, systematic at most 4 mV. The op-amp's
+       offset is not stored: its unity-gain reset rang, and the reset became a
+       divider (see the notes), so the residue path's offset budget is still
+       open.
      - Row ``cmp_offset_sigma``; project row ``cmp_offset_budget`` (mean +- 3
        sigma within 19 mV at every corner).
    * - DR-14

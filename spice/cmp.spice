@@ -26,10 +26,12 @@ XPBN CINN VSS cparasitic C=8f
 XPP GP VSS cparasitic C=3f
 XPN GN VSS cparasitic C=3f
 
-* reference side: an always-on copy of the input switch, so that both plates see the same
-* impedance while the preamp-side switches open
-XD1 CINN VDD VCMC VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
-XD2 CINN VSS VCMC VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
+* reference side: an always-on copy of the input switch to the same tap, so both plates see the
+* same impedance while the preamp-side switches open, and both follow the tap's kick at PHR.
+* Tied to VCMC instead, the reference plate followed VCMC's recovery from the seven comparators'
+* switch charge, 9 mV of offset in the converter.
+XD1 CINN VDD VREF VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1
+XD2 CINN VSS VREF VDD sg13_lv_pmos w=4u l=0.13u ng=2 m=1
 
 * preamp side at VCMC, opened first; both sides alike so their charge injection cancels
 XE1 GP PHE VCMC VSS sg13_lv_nmos w=4u l=0.5u ng=1 m=1

@@ -57,15 +57,15 @@ C {sg13g2_pr/cap_cmim.sym} 800 -400 0 0 {name=C1 model=cap_cmim w=20e-6 l=20e-6 
 C {lab_pin.sym} 800 -430 0 0 {name=l50 lab=VDD}
 C {lab_pin.sym} 800 -370 0 0 {name=l51 lab=VBP}
 T {600 fF: holds VBP against kick from the starved lines} 820 -360 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1100 -300 0 0 {name=R0 w=1e-6 l=38e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
+C {sg13g2_pr/rppd.sym} 1100 -300 0 0 {name=R0 w=1e-6 l=19e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -330 0 0 {name=l54 lab=VREFP}
 C {lab_pin.sym} 1100 -270 0 0 {name=l55 lab=VCM}
-T {10 kohm: VCM divider, 40 uA from the references} 1120 -260 0 0 0.25 0.25 {}
-C {sg13g2_pr/rppd.sym} 1100 -100 0 0 {name=R1 w=1e-6 l=38e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
+T {5 kohm: VCM divider, 80 uA from the references} 1120 -260 0 0 0.25 0.25 {}
+C {sg13g2_pr/rppd.sym} 1100 -100 0 0 {name=R1 w=1e-6 l=19e-6 model=rppd body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 1100 -130 0 0 {name=l58 lab=VCM}
 C {lab_pin.sym} 1100 -70 0 0 {name=l59 lab=VREFN}
-T {10 kohm: the matched lower half, VCM = 0.6 V} 1120 -60 0 0 0.25 0.25 {}
-C {sg13g2_pr/cap_cmim.sym} 1300 -200 0 0 {name=C2 model=cap_cmim w=40e-6 l=40e-6 m=1 spiceprefix=X}
+T {5 kohm: the matched lower half, VCM = 0.6 V} 1120 -60 0 0 0.25 0.25 {}
+C {sg13g2_pr/cap_cmim.sym} 1300 -200 0 0 {name=C2 model=cap_cmim w=60e-6 l=60e-6 m=1 spiceprefix=X}
 C {lab_pin.sym} 1300 -230 0 0 {name=l62 lab=VCM}
 C {lab_pin.sym} 1300 -170 0 0 {name=l63 lab=VSS}
-T {2.4 pF: VCM reservoir for the switched loads, tau 12 ns} 1320 -160 0 0 0.25 0.25 {}
+T {5.4 pF: VCM reservoir, so the seven comparators and the subtractor move it by under 0.2 mV} 1320 -160 0 0 0.25 0.25 {}

@@ -4,20 +4,20 @@ K {}
 V {}
 S {}
 E {}
-T {sense 50 fF: CM beta 0.25} 40 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CA1 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+T {sense 100 fF: less CM shift from CMC gates} 40 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=CA1 model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l0 lab=OUTP}
 C {lab_pin.sym} 0 30 0 1 {name=l1 lab=CMC}
 T {sense twin} 300 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CA2 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 260 0 0 0 {name=CA2 model=cap_cmim w=8.16u l=8.16u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 -30 0 1 {name=l2 lab=OUTN}
 C {lab_pin.sym} 260 30 0 1 {name=l3 lab=CMC}
-T {refresh 50 fF: half the error a cycle} 560 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CB1 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+T {refresh 200 fF: two thirds of the error a cycle} 560 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 520 0 0 0 {name=CB1 model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 -30 0 1 {name=l4 lab=TP}
 C {lab_pin.sym} 520 30 0 1 {name=l5 lab=BP}
 T {refresh twin} 820 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CB2 model=cap_cmim w=5.77u l=5.77u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 780 0 0 0 {name=CB2 model=cap_cmim w=11.55u l=11.55u m=1 spiceprefix=X}
 C {lab_pin.sym} 780 -30 0 1 {name=l6 lab=TN}
 C {lab_pin.sym} 780 30 0 1 {name=l7 lab=BN}
 T {gate: outputs at 0.5-0.9 V, L 0.5 for lower Vt} 1080 -80 0 0 0.2 0.2 {}

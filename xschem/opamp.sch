@@ -64,8 +64,8 @@ C {lab_pin.sym} 800 290 0 1 {name=l36 lab=PG}
 C {lab_pin.sym} 760 260 0 0 {name=l37 lab=PG}
 C {lab_pin.sym} 800 230 0 1 {name=l38 lab=VDD}
 C {lab_pin.sym} 800 260 0 1 {name=l39 lab=VDD}
-T {CMC at VB gives 20 uA: replica of VBN} 1080 180 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=M11 l=1u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 3.3: loads balance the pair at CMC = VB} 1080 180 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 260 0 0 {name=M11 l=1u w=3.3u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 230 0 1 {name=l40 lab=PG}
 C {lab_pin.sym} 1020 260 0 0 {name=l41 lab=CMC}
 C {lab_pin.sym} 1060 290 0 1 {name=l42 lab=VSS}
