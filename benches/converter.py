@@ -139,7 +139,7 @@ def converter_deck(setting, name, vins, trim, nodes):
              f".include {setting.header}", f".include {setting.netlist}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
     lines += [f".include {os.path.expandvars(KIT_CELLS)}", f".include {ROOT}/build/rtl/adc_timing.spice"]
-    lines += _options(setting, "xdut.xsub.", ["xdut.vop", "xdut.von"])
+    lines += _options(setting, "xdut.xsub.", ["xdut.vop", "xdut.von"], "1e-3")
     lines += _sources(setting.vdd, vins, trim)
     lines += ["* the converter",
               f"Xdut vin refp refn ibias clk rst_n mode {trims} capc capf {ct}",
@@ -154,11 +154,12 @@ def converter_deck(setting, name, vins, trim, nodes):
     return path
 
 
-def _options(setting, subtractor, outputs):
+def _options(setting, subtractor, outputs, reltol):
     """Solver settings of the long runs, and the start of the subtractor's common-mode loop."""
-    # The default reltol of 1e-3 and the KLU solver: the operating point of the whole converter
-    # converges only so, and a conversion costs a fifth of the time it takes at 1e-4.
-    lines = [".option reltol=1e-3 klu"]
+    # The whole converter's operating point converges only with the default reltol of 1e-3 and
+    # the KLU solver, and a conversion then costs a fifth of the time it takes at 1e-4. The
+    # residue chain stopped with a collapsed step at 1e-3, so it keeps the project's 1e-4.
+    lines = [f".option reltol={reltol} klu"]
     # CMC and the summing nodes have no DC path, so the operating point leaves the subtractor's
     # outputs at a rail and the switched-capacitor loop needs five conversions to pull them back.
     # Start them where the loop holds them: CMC a few mV above VBN, the rest at VCM.
@@ -200,15 +201,27 @@ def _control(name, saved, stop):
 def run_all(setting, decks, minutes):
     """Run the decks side by side, one thread each; any failure stops the bench."""
 
-    def one(deck):
+    def attempt(deck):
         log = deck.with_suffix(".log")
+        deck.with_suffix(".raw").unlink(missing_ok=True)
         with open(log, "w") as stream:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT,
                                   timeout=minutes * 60)
         text = log.read_text(errors="replace")
-        bad = [line for line in text.split("\n") if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower()]
-        if done.returncode or bad or not deck.with_suffix(".raw").exists():
-            raise RuntimeError(f"{deck.name}: ngspice failed ({done.returncode}): {bad[:2]}; see {log}")
+        bad = [line[-160:] for line in text.split("\n")
+               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "aborted" in line]
+        return done.returncode, bad
+
+    def one(deck):
+        code, bad = attempt(deck)
+        if bad and any("timestep too small" in line.lower() for line in bad) and "set xtrtol=7" in deck.read_text():
+            # A collapsed step can follow an encoder event that the looser step control overran:
+            # run the piece again with the simulator's own trtol for the bridges.
+            say(f"{deck.name}: the step collapsed; running it again with trtol 1 at the bridges")
+            deck.write_text(deck.read_text().replace("set xtrtol=7", "set xtrtol=1"))
+            code, bad = attempt(deck)
+        if code or bad or not deck.with_suffix(".raw").exists():
+            raise RuntimeError(f"{deck.name}: ngspice failed ({code}): {bad[:2]}; see {deck.with_suffix('.log')}")
         return deck.with_suffix(".raw")
 
     say(f"running {len(decks)} simulations side by side")
@@ -296,7 +309,7 @@ def chain_deck(setting, name, vin, coarse_codes, trim):
     lines = [f"* {name}: residue chain, coarse codes {coarse_codes}, trim {trim}",
              f".include {setting.header}", f".include {setting.netlist}",
              f".include {ROOT}/spice/sub.spice", f".include {ROOT}/spice/vdl.spice"]
-    lines += _options(setting, "xsub.", ["vop", "von"])
+    lines += _options(setting, "xsub.", ["vop", "von"], "1e-4")
     lines += _sources(setting.vdd, [vin] * frames, trim)
     lines += ["* phases as the timing logic makes them (ns into each conversion)"]
     for phase, rise, fall in (("phe", 0.0, 9.375), ("phs", 0.4, 9.8), ("phr", 10.2, 50.0), ("en", 18.75, 46.875),

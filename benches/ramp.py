@@ -17,20 +17,20 @@ def trim_search(setting, minutes):
     tried = {}
 
     def measure(codes):
-        decks = [run.chain_deck(setting, f"trim{code}", 0.6, [3, 3, 4], code) for code in codes]
+        decks = [run.chain_deck(setting, f"trim{code}", 0.6, [3, 4], code) for code in codes]
         for code, raw in zip(codes, run.run_all(setting, decks, minutes)):
-            fine = run.chain_fine(raw, 3, setting.vdd)
-            tried[code] = fine[1] - fine[2]
-            run.say(f"trim {code}: F {fine[1]:.3f} at +50 mV, {fine[2]:.3f} at -50 mV, step {tried[code]:.3f}")
+            fine = run.chain_fine(raw, 2, setting.vdd)
+            tried[code] = fine[0] - fine[1]
+            run.say(f"trim {code}: F {fine[0]:.3f} at +50 mV, {fine[1]:.3f} at -50 mV, step {tried[code]:.3f}")
 
-    measure([8, 16, 24])
-    low, high = min(tried), max(tried)
-    slope = (tried[high] - tried[low]) / (high - low)
-    if slope == 0:
-        raise SystemExit("trim search: the fine step does not move with the trim code")
-    guess = round(16 + (TARGET_STEP - tried[16]) / slope)
-    guess = min(31, max(0, guess))
-    measure([code for code in (guess - 1, guess, guess + 1) if 0 <= code <= 31 and code not in tried])
+    # The step falls with the code (more code, less current, more gain): two codes give its slope.
+    measure([16, 24])
+    slope = (tried[24] - tried[16]) / 8
+    if slope <= 0:
+        raise SystemExit("trim search: the fine step does not grow with the trim code")
+    guess = min(31, max(0, round(16 + (TARGET_STEP - tried[16]) / slope)))
+    if guess not in tried:
+        measure([guess])
     best = min(tried, key=lambda code: abs(tried[code] - TARGET_STEP))
     run.say(f"trim search: code {best}, step {tried[best]:.3f}")
     return best, tried[best]
