@@ -30,6 +30,45 @@ CLK (8 x fs) - adc_timing - phases, CAPC, CAPF    adc_encoder <----------+
 D = clamp(32 C + F - 8, 0, 255), where C counts the coarse comparators that
 fired and F counts the delay comparators at which the UP edge still led.
 
+## Results
+
+Every figure below is from the schematic (no block is drawn yet), simulated by
+the sign-off run `signoff run signoff/adc.toml` (signoff 1.6c) of 2026-12-19 on a
+clean clone of this project, in its CI script; the tables it wrote are in
+build/signoff/adc/spec/. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+-40 C) and ff_hot (1.32 V, 105 C).
+
+| row | limit | result | status |
+|---|---|---|---|
+| Comparator offset sigma, 30 samples (cmp_offset) | at most 7 mV | 4.76 mV at tt | met |
+| Comparator offset mean +- 3 sigma (project row) | within 19 mV | -16.6 to 14.7 mV, worst at ff_hot | met |
+| Subtractor error 15 ns after the DAC switches, ss_cold (sub_settle) | at most 1.5 mV | 0.011 mV; gain error 0.32 mV | met |
+| Op-amp phase margin, amplify loop (opamp_lg) | at least 55 deg | 65.2 to 66.6 deg | met |
+| Op-amp common-mode loop phase margin (opamp_lg) | at least 55 deg | 59.7 deg at tt, worst | met |
+| Start-up: phases running, switch boosted, subtractor common mode settled (startup) | at most 1000 ns | 440 ns at every corner | met |
+| V2D delay difference from its best-fit line (v2d_lin) | at most 0.5 LSB | 0.19, 0.23, 0.14 LSB at tt, ss_cold, ff_hot | met on the schematic |
+| One conversion at the centre of each coarse bin, tt (project row) | within 1 LSB | every coarse code right, fine codes 1 to 2 LSB high | missed (2 LSB) |
+| Typical ramp before trim, INL (ramp_tt) | within 1 LSB | not measured: the bench ran out of its 90 minutes | open |
+| Power, typical ramp (ramp_tt) | at most 3.0 mW | not measured (same run); 0.94 mW at ss_cold from the ramp bench | open |
+| Ramp after trim: DNL, missing codes, monotonic (ramp) | 0.75 LSB, 0, 0 | ss_cold (trim 5): DNL 2.35 LSB, no missing code, 12 steps down, INL 3 LSB; tt and ff_hot ran out of time | missed |
+| Model, logic bench and flow rows | | not built yet | open |
+
+The whole converter converts: at tt every coarse bin gives its right coarse code
+through the transistor comparators, DAC, subtractor, V2D, vernier and the
+encoder in co-simulation. The fine codes scatter by several LSB from one
+conversion to the next in the whole-converter runs, while the residue chain run
+at a tighter tolerance is smooth; the notes on the converter's timing accuracy
+give what is known. The open rows, with their reasons, are in signoff/pending.
+
+## Simulation time
+
+A whole conversion costs 185 s of one core at ss_cold (the ramp bench's
+`cpu_s_per_conversion`, sign-off run above, with 15 simulations sharing 8
+cores), at reltol 1e-3 with the KLU solver. The ramp runs in four pieces side by
+side, each after one warm-up conversion. The residue-chain trim search costs
+about 10 minutes a trim code. A whole sign-off run takes about 100 minutes on 8
+cores, bounded by the ramp bench's 100 minutes.
+
 ## Ports
 
 | pin | direction | function |
