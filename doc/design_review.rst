@@ -109,7 +109,7 @@ test or run of this project that covers it.
      - minor
      - Dummy comparator input loads on the 24 lead stages.
      - ``v2d_lin`` prints ``f_zero`` (24 expected) at every corner. Still open:
-       25 at ff_hot, where the half step at the lead boundary does not track.
+       25 at ff_hot, where the half step between lead stages and comparator stages does not track.
    * - DR-12
      - 40 MS/s from a halved 20 MS/s schedule fits nothing.
      - minor

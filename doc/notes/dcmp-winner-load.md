@@ -9,6 +9,6 @@ instead of 24.
 
 The comparator now takes both edges through its own input inverter and races them in a
 cross-coupled NOR latch. Both inverters switch on every conversion, so each line node sees
-the same load whatever the outcome. The lead stages carry copies of the two input inverters
-as dummy loads, and the step per stage now agrees within 3 % between the lead and comparator
+the same load whatever the outcome. Lead stages carry copies of the two input inverters
+as dummy loads, and the step per stage now agrees within 3 % between lead-stage and comparator
 stages.
