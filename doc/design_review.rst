@@ -28,7 +28,8 @@ test or run of this project that covers it.
      - ``v2d_lin`` prints ``kd_ratio16`` and ``trim_code`` at every corner; rows
        ``ramp_missing_codes`` and ``ramp_dnl``. Still open: the vernier step
        spreads more than the V2D gain (``kd_ratio16`` 1.12, 1.22 and 1.92 at tt,
-       ss_cold and ff_hot in ``v2d_lin``), so at ff_hot that bench's own search
+       ss_cold and ff_hot in ``v2d_lin``, schematic, the sign-off run named in
+       the README), so at ff_hot that bench's own search
        ends at code 0; the residue-chain search of ``ramp`` finds codes 20, 5
        and 3.
    * - DR-2
@@ -39,7 +40,7 @@ test or run of this project that covers it.
        ``v2d_bias``.
      - ``v2d_lin`` prints ``gain_step_pct_0``, ``_16`` and ``_31``; row
        ``ramp_dnl``. Still open: a binary law was built, with steps of 2.3, 4.1
-       and 1.3 % at codes 0, 16 and 31 (tt), and switching a unit kicks the
+       and 1.3 % at codes 0, 16 and 31 (tt, schematic, the same run), and switching a unit kicks the
        IBIAS mirror for tens of ns.
    * - DR-3
      - Subtractor settling at ss_cold with a 3.4 to 4 kohm ladder tap and a
@@ -109,7 +110,7 @@ test or run of this project that covers it.
      - minor
      - Dummy comparator input loads on the 24 lead stages.
      - ``v2d_lin`` prints ``f_zero`` (24 expected) at every corner. Still open:
-       25 at ff_hot, where the half step between lead stages and comparator stages does not track.
+       25 at ff_hot (schematic, the same run), where the half step between lead stages and comparator stages does not track.
    * - DR-12
      - 40 MS/s from a halved 20 MS/s schedule fits nothing.
      - minor
