@@ -21,8 +21,11 @@ RESET_RELEASE = 10.1e-9
 # first rising CLK edge after reset: the first track starts there
 FIRST_TRACK = 2.5 * CLOCK
 STAGES = 48
+# the converter under the top, as the whole-converter decks instance it
+CORE = "xdut.xcore."
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LEVELS = ["spice/phases.spice", "spice/cmp.spice", "spice/sub.spice", "spice/vdl.spice", "spice/miyo_vernier.spice"]
+LEVELS = ["spice/phases.spice", "spice/cmp.spice", "spice/sub.spice", "spice/vdl.spice", "spice/miyo_core.spice",
+          "spice/miyo_vernier.spice"]
 
 
 def say(text):
@@ -139,7 +142,7 @@ def converter_deck(setting, name, vins, trim, nodes):
              f".include {setting.header}", f".include {setting.netlist}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
     lines += [f".include {os.path.expandvars(KIT_CELLS)}", f".include {ROOT}/build/rtl/adc_timing.spice"]
-    lines += _options(setting, "xdut.xsub.", ["xdut.vop", "xdut.von"], "1e-3")
+    lines += _options(setting, CORE + "xsub.", [CORE + "vop", CORE + "von"], "1e-3")
     lines += _sources(setting.vdd, vins, trim)
     lines += ["* the converter",
               f"Xdut vin refp refn ibias clk rst_n mode {trims} capc capf {ct}",
@@ -231,15 +234,15 @@ def run_all(setting, decks, minutes):
 
 def line_nodes(stage):
     """The UP-path and DN-path nodes at the input of delay comparator `stage`."""
-    return f"xdut.xvdl.u{stage + 25}", f"xdut.xvdl.d{stage + 25}"
+    return f"{CORE}xvdl.u{stage + 25}", f"{CORE}xvdl.d{stage + 25}"
 
 
 def preamp_nodes(index):
-    return f"xdut.xcmp{index}.op", f"xdut.xcmp{index}.on"
+    return f"{CORE}xcmp{index}.op", f"{CORE}xcmp{index}.on"
 
 
 def analysis_nodes():
-    nodes = ["xdut.stb", "xdut.launch", "xdut.vop", "xdut.von"]
+    nodes = ["xdut.stb", "xdut.launch", CORE + "vop", CORE + "von"]
     for stage in range(STAGES):
         nodes += list(line_nodes(stage))
     for index in range(7):
@@ -339,7 +342,7 @@ def chain_deck(setting, name, vin, coarse_codes, trim):
     ]
     lines += [f"XWFT{k} ft{k} vss cparasitic C=10f" for k in range(48)]
     saved = ["v(launch)"] + [f"v({node})" for stage in range(STAGES) for node in line_nodes(stage)]
-    saved = [node.replace("xdut.", "") for node in saved] + [f"v(ft{k})" for k in range(48)] + ["v(vop)", "v(von)"]
+    saved = [node.replace(CORE, "") for node in saved] + [f"v(ft{k})" for k in range(48)] + ["v(vop)", "v(von)"]
     lines += _control(name, saved, stop)
     path = setting.folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
@@ -357,7 +360,7 @@ def chain_fine(raw, frames, vdd):
         launch = spiceraw.crossing(time, wave["v(launch)"], half, track_start(frame) + 30e-9)
         leads = []
         for stage in range(STAGES):
-            up, down = (wave["v(" + node.replace("xdut.", "") + ")"] for node in line_nodes(stage))
+            up, down = (wave["v(" + node.replace(CORE, "") + ")"] for node in line_nodes(stage))
             leads.append(spiceraw.crossing(time, down, half, launch) - spiceraw.crossing(time, up, half, launch))
         found.append(fine_position(leads))
     return found

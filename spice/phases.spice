@@ -4,6 +4,13 @@
 * logic, synthesised onto kit cells
 Xtiming CLK RST_N MODE PHE_L STB_L EN_L PRE_L LAUNCH_L CAPC CAPF VDD VSS adc_timing
 
+* line drivers and wiring
+Xdrivers PHE_L STB_L EN_L PRE_L LAUNCH_L PHE PHS PHR STB EN PRE LAUNCH VDD VSS phase_drivers
+.ends phases
+
+* phase_drivers: kit-cell drivers of the phase lines, with the lines' wiring
+.subckt phase_drivers PHE_L STB_L EN_L PRE_L LAUNCH_L PHE PHS PHR STB EN PRE LAUNCH VDD VSS
+
 * PHS follows PHE through a delay gate, so the input switches open at least 0.3 ns
 * after the comparator-side and op-amp reset switches (bottom-plate sampling)
 XdrvE PHE PHE_L VDD VSS sg13g2_buf_4
@@ -28,4 +35,4 @@ XWB STB VSS cparasitic C=60f
 XWN EN VSS cparasitic C=60f
 XWP PRE VSS cparasitic C=60f
 XWL LAUNCH VSS cparasitic C=60f
-.ends phases
+.ends phase_drivers
