@@ -7,7 +7,7 @@ BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl setup test convert ramp signoff clean
+.PHONY: all netlists rtl setup test convert reference ramp ramp-corners signoff clean
 
 all: netlists rtl
 
@@ -23,11 +23,11 @@ $(BUILD)/xschem/%.spice: xschem/%.sch
 clean:
 	rm -rf $(BUILD)
 
-# timing logic onto kit cells, and the encoder for co-simulation
+# timing logic onto kit cells, and both logic blocks for co-simulation
 KIT_SPICE := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 KIT_TYP   := $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/lib/sg13g2_stdcell_typ_1p20V_25C.lib
 
-rtl: $(BUILD)/rtl/adc_timing.spice $(BUILD)/rtl/adc_encoder_cosim.vvp
+rtl: $(BUILD)/rtl/adc_timing.spice $(BUILD)/rtl/adc_logic_cosim.vvp
 
 $(BUILD)/rtl/adc_timing.spice: rtl/adc_timing.sv flow/synth_timing.ys scripts/json2spice.py
 	@mkdir -p $(BUILD)/rtl $(BUILD)/lib
@@ -35,9 +35,9 @@ $(BUILD)/rtl/adc_timing.spice: rtl/adc_timing.sv flow/synth_timing.ys scripts/js
 	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth.log flow/synth_timing.ys
 	python3 scripts/json2spice.py $(BUILD)/rtl/adc_timing.json adc_timing $(KIT_SPICE) $@
 
-$(BUILD)/rtl/adc_encoder_cosim.vvp: rtl/adc_encoder.sv tb/adc_encoder_cosim.sv
+$(BUILD)/rtl/adc_logic_cosim.vvp: rtl/adc_timing.sv rtl/adc_encoder.sv tb/adc_logic_cosim.sv
 	@mkdir -p $(BUILD)/rtl
-	iverilog -g2012 -o $@ tb/adc_encoder_cosim.sv rtl/adc_encoder.sv
+	iverilog -g2012 -o $@ tb/adc_logic_cosim.sv rtl/adc_timing.sv rtl/adc_encoder.sv
 
 # project set-up: the Python packages that the benches and tests import
 setup:
@@ -46,13 +46,29 @@ setup:
 test: setup all
 	python3 -m pytest -q tests
 
-# a short ramp through the transistor converter at the typical corner, codes printed
-convert: all
-	MIYO_STANDALONE=1 python3 benches/ramp.py --trim 16 --codes 124 131 --chunks 2
+# a few conversions through the transistor converter at the typical corner, codes printed
+convert: setup all
+	MIYO_STANDALONE=1 MIYO_RUN=$(abspath $(BUILD))/convert python3 benches/ramp.py --trim 16 --codes 127 128 --chunks 2 --check
+
+# the CI solver setting against a tight reference, at each corner (not part of CI)
+REFERENCE_CORNERS ?= tt ss_cold ff_hot
+reference: setup all
+	for corner in $(REFERENCE_CORNERS); do \
+	    MIYO_STANDALONE=1 MIYO_CORNER=$$corner MIYO_RUN=$(abspath $(BUILD))/reference/$$corner \
+	        python3 benches/reference.py || exit 1; \
+	done
 
 # the whole typical ramp outside signoff
 ramp: all
 	MIYO_STANDALONE=1 python3 benches/ramp.py --trim 16
 
+# the ramp after trim at every corner, too long for CI
+RAMP_CORNERS ?= tt ss_cold ff_hot
+ramp-corners: all
+	for corner in $(RAMP_CORNERS); do \
+	    signoff sim benches/long/long.toml ramp --corner $$corner --out $(BUILD)/long/$$corner || exit 1; \
+	done
+
 signoff: all
 	signoff run signoff/adc.toml
+	signoff run signoff/v2d.toml

@@ -11,18 +11,20 @@ def main():
     halves = [codes[:4], codes[4:]]
     decks, inputs = [], []
     for number, half in enumerate(halves):
-        vins = [run.code_centre(half[0] - 1)] + [run.code_centre(code) for code in half]
+        vins = [run.code_centre(half[0] - 1)] * run.WARM_UP + [run.code_centre(code) for code in half]
         decks.append(run.converter_deck(setting, f"bins{number}", vins, 16, run.analysis_nodes()))
         inputs.append(vins)
     found = []
-    for raw, vins in zip(run.run_all(setting, decks, 40), inputs):
-        found += run.conversions(raw, vins, setting.vdd)
+    for raw, vins in zip(run.run_all(setting, decks, 55), inputs):
+        found += run.conversions(raw, vins, setting.vdd, run.WARM_UP)
+    cpu = sum(run.CPU_SECONDS[deck.name] for deck in decks)
+    print(f"cpu_s_per_conversion = {cpu / sum(len(vins) for vins in inputs):.1f}")
     if len(found) != len(codes):
         sys.exit("bins: a conversion is missing")
     errors = []
     for code, one in zip(codes, found):
         errors.append(abs(one.code - code))
-        run.say(f"vin {one.vin:.6f} V: C {one.coarse} F {one.fine} D {one.code}, ideal {code}")
+        run.say(f"vin {one.vin:.6f} V: C {one.coarse} F {one.fine} D {one.code}, ideal {code}, error {one.code - code:+d}")
     print(f"max_err_lsb = {max(errors)}")
     print(f"coarse_wrong = {sum(one.coarse != code // 32 for code, one in zip(codes, found))}")
 

@@ -11,15 +11,15 @@ RVIN vin_src vin 50
 
 Xboot vin vs ph vdd 0 bootsw
 
-* VS load: Cs+ 330 fF, seven Cc of 100 fF, wiring
+* VS load: Cs+ 330 fF, seven Cc of 200 fF, wiring
 XCS vs 0 cap_cmim w=14.8u l=14.8u m=1
-XCC vs 0 cap_cmim w=21.6u l=21.6u m=1
+XCC vs 0 cap_cmim w=30.4u l=30.4u m=1
 XPV vs 0 cparasitic C=50f
 
 * test current late in each track for the on-resistance
 ITEST vs 0 PULSE(0 100u 4n 200p 200p 4.6n 50n)
 
-.save v(vin) v(vs) v(ph) v(vdd) v(xboot.g) v(xboot.cb) v(xboot.ct) v(xboot.z) v(xboot.x) v(xboot.phb)
+.save v(vin) v(vs) v(ph) v(vdd) v(xboot.g) v(xboot.cb) v(xboot.ct) v(xboot.z) v(xboot.x) v(xboot.phb) v(xboot.phi)
 .control
 set num_threads=1
 tran 0.1n 600n
@@ -31,24 +31,30 @@ let ct = v(xboot.ct)
 let z = v(xboot.z)
 let x = v(xboot.x)
 let phb = v(xboot.phb)
-let m1 = max(max(vecmax(abs(v(vin)-g)), vecmax(abs(g-v(vs)))), vecmax(abs(v(vin)-v(vs))))
-let m2 = max(max(vecmax(abs(v(vin)-g)), vecmax(abs(g-cb))), vecmax(abs(v(vin)-cb)))
-let m3 = max(max(vecmax(abs(cb-phb)), vecmax(abs(phb))), vecmax(abs(cb)))
-let m4 = max(max(vecmax(abs(ct-g)), vecmax(abs(g-v(vdd)))), vecmax(abs(ct-v(vdd))))
+let phi = v(xboot.phi)
+let vin = v(vin)
+let vs = v(vs)
+let vd = v(vdd)
+let zero = 0*vd
+let m1 = max(max(vecmax(abs(vin-g)), vecmax(abs(g-vs))), vecmax(abs(vin-vs)))
+let m2 = max(max(vecmax(abs(vin-g)), vecmax(abs(g-cb))), vecmax(abs(vin-cb)))
+let m3 = max(max(vecmax(abs(cb-phb)), vecmax(abs(phb-zero))), vecmax(abs(cb-zero)))
+let m4 = max(max(vecmax(abs(ct-g)), vecmax(abs(g-vd))), vecmax(abs(ct-vd)))
 let m5 = max(max(vecmax(abs(g-z)), vecmax(abs(z-ct))), vecmax(abs(g-ct)))
-let m6 = max(max(vecmax(abs(z-v(ph))), vecmax(abs(v(ph)-cb))), vecmax(abs(z-cb)))
-let m7 = max(vecmax(abs(z-g)), vecmax(abs(g-cb)))
-let m8 = max(max(vecmax(abs(z-v(ph))), vecmax(abs(v(ph)-v(vdd)))), vecmax(abs(z-v(vdd))))
-let m9 = max(max(vecmax(abs(g-v(vdd))), vecmax(abs(v(vdd)-x))), vecmax(abs(g-x)))
-let m10 = max(vecmax(abs(x-phb)), max(vecmax(abs(phb)), vecmax(abs(x))))
-let m11 = max(vecmax(abs(x-phb)), max(vecmax(abs(phb-v(vdd))), vecmax(abs(x-v(vdd)))))
-let m12 = max(vecmax(abs(phb-v(ph))), vecmax(abs(v(ph)-v(vdd))))
-let m13 = max(vecmax(abs(phb-v(ph))), vecmax(abs(v(ph))))
+let m6 = max(max(vecmax(abs(z-phi)), vecmax(abs(phi-cb))), vecmax(abs(z-cb)))
+let m7 = max(max(vecmax(abs(z-g)), vecmax(abs(g-cb))), vecmax(abs(z-cb)))
+let m8 = max(max(vecmax(abs(z-phi)), vecmax(abs(phi-vd))), vecmax(abs(z-vd)))
+let m9 = max(max(vecmax(abs(g-vd)), vecmax(abs(vd-x))), vecmax(abs(g-x)))
+let m10 = max(max(vecmax(abs(x-phb)), vecmax(abs(phb-zero))), vecmax(abs(x-zero)))
+let m11 = max(max(vecmax(abs(x-phb)), vecmax(abs(phb-vd))), vecmax(abs(x-vd)))
+let m12 = max(max(vecmax(abs(phb-phi)), vecmax(abs(phi-vd))), vecmax(abs(phb-vd)))
+let m13 = max(max(vecmax(abs(phb-phi)), vecmax(abs(phi-zero))), vecmax(abs(phb-zero)))
 let vmax_pair_v = max(max(max(max(m1, m2), max(m3, m4)), max(max(m5, m6), max(m7, m8))), max(max(m9, m10), max(max(m11, m12), m13)))
+print m1 m2 m3 m4 m5 m6 m7 m8 m9 m10 m11 m12 m13
 
 * bulk terminals apart: junctions, and the switch gate over its own inverted channel
 let b_nmos = max(max(vecmax(g), vecmax(cb)), max(vecmax(z), vecmax(x)))
-let b_pmos = max(max(vecmax(abs(ct-g)), vecmax(abs(ct-z))), vecmax(abs(ct-v(vdd))))
+let b_pmos = max(max(vecmax(abs(ct-g)), vecmax(abs(ct-z))), vecmax(abs(ct-vd)))
 let vmax_bulk_v = max(b_nmos, b_pmos)
 print vmax_pair_v vmax_bulk_v
 

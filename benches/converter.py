@@ -1,9 +1,9 @@
 """Whole-converter and residue-chain runs in ngspice, shared by the ramp, bins and trim benches."""
 
-import math
 import os
 import subprocess
 import sys
+import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
@@ -21,15 +21,49 @@ RESET_RELEASE = 10.1e-9
 # first rising CLK edge after reset: the first track starts there
 FIRST_TRACK = 2.5 * CLOCK
 STAGES = 48
+# the vernier's race in each conversion, LAUNCH to the last ss_cold decision, with margin
+RACE = (37.0e-9, 53.0e-9)
+# The subtractor's output common mode starts about 14 mV below where its loop settles and
+# moves the V2D's lead, so the first conversion of a run reads 0.3 to 0.4 code high.
+WARM_UP = 1
 # the converter under the top, as the whole-converter decks instance it
 CORE = "xdut.xcore."
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 LEVELS = ["spice/phases.spice", "spice/cmp.spice", "spice/sub.spice", "spice/vdl.spice", "spice/miyo_core.spice",
           "spice/miyo_vernier.spice"]
+# corners of the runs outside signoff: MOS, resistor and capacitor, diode, temperature, supply
+STANDALONE_CORNERS = {"tt": ("tt", "typ", "tt", 27, 1.2), "ss_cold": ("ss", "wcs", "ss", -40, 1.08),
+                      "ff_hot": ("ff", "bcs", "ff", 105, 1.32)}
+# CPU seconds of each finished simulation, by deck name
+CPU_SECONDS = {}
 
 
 def say(text):
     print(text, flush=True)
+
+
+@dataclass(frozen=True)
+class Solver:
+    """Step control of a transient: tolerance, truncation-error factor, largest step (None leaves it free) and
+    the step held inside the vernier's race windows (None holds none)."""
+
+    name: str
+    reltol: float
+    trtol: float
+    max_step: float = None
+    window: float = None
+
+
+# The setting of the whole-converter benches in CI, and the tight one that `make reference` compares it with
+CI = Solver("ci", 1e-3, 1, 50e-12)
+REFERENCE = Solver("reference", 1e-4, 1, 20e-12)
+# A free step with the step held inside the race windows. At tt neither met δ/8: reltol 1e-3 misplaced
+# leads by about a δ whatever the step, and 1e-4 cost 8 % less than the reference.
+WINDOW = Solver("window", 1e-3, 1, None, 20e-12)
+WINDOW_TIGHT = Solver("window_tight", 1e-4, 1, None, 20e-12)
+# The residue chain stopped with a collapsed step at reltol 1e-3, so it keeps 1e-4. Its located F
+# scattered by a code between repeats at trtol 7 with a free step, against the trim's 0.25 code.
+CHAIN = Solver("chain", 1e-4, 1, 50e-12)
 
 
 @dataclass
@@ -53,22 +87,27 @@ class Setting:
 
     @classmethod
     def standalone(cls):
-        """A typical-corner run outside signoff: the kit's models and the leaf netlists from build/."""
-        folder = ROOT / "build" / "run"
+        """A run outside signoff in MIYO_RUN (default build/run) at MIYO_CORNER (default tt): the kit's models
+        and the leaf netlists from build/."""
+        folder = Path(os.environ.get("MIYO_RUN", ROOT / "build" / "run"))
         folder.mkdir(parents=True, exist_ok=True)
+        corner = os.environ.get("MIYO_CORNER", "tt")
+        if corner not in STANDALONE_CORNERS:
+            sys.exit(f"converter: MIYO_CORNER is {corner!r}, not one of {', '.join(STANDALONE_CORNERS)}")
+        mos, passive, diode, temperature, vdd = STANDALONE_CORNERS[corner]
         models = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/models"))
         header = folder / "header.spice"
         header.write_text("\n".join([
-            f".lib {models}/cornerMOSlv.lib mos_tt", f".lib {models}/cornerMOShv.lib mos_tt",
-            f".lib {models}/cornerRES.lib res_typ", f".lib {models}/cornerCAP.lib cap_typ",
-            f".lib {models}/cornerHBT.lib hbt_typ", f".lib {models}/cornerDIO.lib dio_tt",
-            ".option reltol=1e-4 method=gear rshunt=1e12", ".temp 27", ".param vdd=1.2"]) + "\n")
+            f".lib {models}/cornerMOSlv.lib mos_{mos}", f".lib {models}/cornerMOShv.lib mos_{mos}",
+            f".lib {models}/cornerRES.lib res_{passive}", f".lib {models}/cornerCAP.lib cap_{passive}",
+            f".lib {models}/cornerHBT.lib hbt_{passive}", f".lib {models}/cornerDIO.lib dio_{diode}",
+            ".option reltol=1e-4 method=gear rshunt=1e12", f".temp {temperature}", f".param vdd={vdd}"]) + "\n")
         netlist = folder / "cells.spice"
         netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "build" / "xschem").glob("*.spice"))))
         init = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
         (folder / ".spiceinit").write_text(init.read_text())
         os.environ["PDK"] = "ihp-sg13g2"
-        return cls(folder, header, netlist, 1.2, "tt")
+        return cls(folder, header, netlist, vdd, corner)
 
 
 def code_centre(code):
@@ -105,7 +144,7 @@ def _sources(vdd, vins, trim):
         "* clock and reset from 50 ohm, 100 ps edges",
         f"Vclk clk_source 0 pulse(0 {vdd} {CLOCK / 2:.4e} 100p 100p {CLOCK / 2 - 100e-12:.4e} {CLOCK:.4e})",
         "Rclk clk_source clk 50",
-        f"Vreset reset_source 0 pwl(0 0 {RESET_RELEASE - 0.1e-9:.4e} 0 {RESET_RELEASE:.4e} {vdd})",
+        f"Vreset reset_source 0 pwl(0 {vdd} 0.5n {vdd} 0.6n 0 {RESET_RELEASE - 0.1e-9:.4e} 0 {RESET_RELEASE:.4e} {vdd})",
         "Rreset reset_source rst_n 50",
         "Vmode mode_source 0 0",
         "Rmode mode_source mode 50",
@@ -115,54 +154,84 @@ def _sources(vdd, vins, trim):
     return lines
 
 
-def _encoder(vdd):
-    """The encoder in Icarus through d_cosim; each port's bits go most significant first."""
-    inputs = ["capf", "capc", "rst_n", "clk"] + [f"ct{k}" for k in range(6, -1, -1)]
+def _logic(vdd):
+    """The timing logic and the encoder in Icarus through d_cosim; each port's bits go most significant first.
+
+    The phases go onto the kit-cell line drivers' inputs with real edges, the codes onto plain nodes.
+    """
+    inputs = ["mode", "rst_n", "clk"] + [f"ct{k}" for k in range(6, -1, -1)]
     inputs += [f"ft{k}" for k in range(23, -1, -1)] + [f"ft{k}" for k in range(47, 23, -1)]
-    outputs = [f"d{k}" for k in range(7, -1, -1)] + ["dv", "ovr"]
-    unique = list(dict.fromkeys(inputs))
+    phases = ["capf", "capc", "launch_l", "pre_l", "en_l", "stb_l", "phe_l"]
+    codes = [f"d{k}" for k in range(7, -1, -1)] + ["dv", "ovr"]
+    outputs = phases + codes
     return [
-        "* encoder",
-        f"Aread [{' '.join(unique)}] [{' '.join('logic_' + name for name in unique)}] read_logic",
+        "* timing logic and encoder",
+        f"Aread [{' '.join(inputs)}] [{' '.join('logic_' + name for name in inputs)}] read_logic",
         f".model read_logic adc_bridge in_low={vdd / 2} in_high={vdd / 2} rise_delay=10p fall_delay=10p",
-        f"Aencoder [{' '.join('logic_' + name for name in inputs)}] [{' '.join('logic_' + name for name in outputs)}] encoder",
-        f'.model encoder d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/adc_encoder_cosim.vvp"]',
-        f"Awrite [{' '.join('logic_' + name for name in outputs)}] [{' '.join(outputs)}] write_logic",
-        f".model write_logic dac_bridge out_low=0 out_high={vdd} t_rise=50p t_fall=50p",
+        f"Alogic [{' '.join('logic_' + name for name in inputs)}] [{' '.join('logic_' + name for name in outputs)}] logic",
+        f'.model logic d_cosim simulation="ivlng" sim_args=["{ROOT}/build/rtl/adc_logic_cosim.vvp"]',
+        f"Aphases [{' '.join('logic_' + name for name in phases)}] [{' '.join(phases)}] drive_phases",
+        f".model drive_phases dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=80p t_fall=80p",
+        f"Acodes [{' '.join('logic_' + name for name in codes)}] [{' '.join(codes)}] drive_codes",
+        f".model drive_codes dac_bridge out_low=0 out_high={vdd} out_undef=0 t_rise=50p t_fall=50p",
     ]
 
 
-def converter_deck(setting, name, vins, trim, nodes):
+def converter_deck(setting, name, vins, trim, nodes, solver=CI):
     """A whole-converter run over the given inputs, one per conversion, saving what the analysis reads."""
     stop = track_start(len(vins)) + 16e-9
     ct = " ".join(f"ct{k}" for k in range(7))
     ft = " ".join(f"ft{k}" for k in range(48))
     trims = " ".join(f"trim{k}" for k in range(5))
-    lines = [f"* {name}: whole converter, {len(vins)} conversions, trim {trim}",
+    lines = [f"* {name}: whole converter, {len(vins)} conversions, trim {trim}, solver {solver}",
              f".include {setting.header}", f".include {setting.netlist}"]
     lines += [f".include {ROOT / level}" for level in LEVELS]
     lines += [f".include {os.path.expandvars(KIT_CELLS)}", f".include {ROOT}/build/rtl/adc_timing.spice"]
-    lines += _options(setting, CORE + "xsub.", [CORE + "vop", CORE + "von"], "1e-3")
+    lines += _options(setting, CORE + "xsub.", [CORE + "vop", CORE + "von"], solver)
     lines += _sources(setting.vdd, vins, trim)
-    lines += ["* the converter",
-              f"Xdut vin refp refn ibias clk rst_n mode {trims} capc capf {ct}",
-              f"+ {ft} vdd vss miyo_vernier"]
-    lines += _encoder(setting.vdd)
+    lines += ["* the converter below its timing logic",
+              f"Xdut phe_l stb_l en_l pre_l launch_l vin refp refn ibias {trims} {ct}",
+              f"+ {ft} vdd vss miyo_analog"]
+    lines += _logic(setting.vdd)
+    lines += _race_windows(len(vins), solver)
     saved = ["v(vin)", "v(clk)", "v(refp)", "v(refn)", "v(ibias)", "i(vsupply)", "i(vrefp)", "i(vrefn)", "i(vclk)",
              "v(capc)", "v(capf)", "v(dv)", "v(ovr)"] + [f"v(d{k})" for k in range(8)] + [f"v(ct{k})" for k in range(7)]
     saved += [f"v(ft{k})" for k in range(48)] + [f"v({node})" for node in nodes]
-    lines += _control(name, saved, stop)
+    lines += _control(name, saved, stop, solver)
     path = setting.folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path
 
 
-def _options(setting, subtractor, outputs, reltol):
+def _race_windows(frames, solver):
+    """Bench-only step control: a sine burst on a lone capacitor in each race window.
+
+    ngspice has no time-varying maximum step, and PWL corners are no substitute because the step is
+    cut to a tenth after every breakpoint. The capacitor's truncation error holds the step near
+    `solver.window` while the burst runs. A second source of opposite sign starts a whole number of
+    periods later and cancels the first, so the step is free between windows. A cosine pair beside it
+    covers the sine's zero crossings. The nodes connect to nothing else.
+    """
+    if not solver.window:
+        return []
+    length = RACE[1] - RACE[0]
+    # The step goes as the cube root of reltol times trtol: about 0.75 (reltol trtol / 7)^(1/3) of a period.
+    periods = max(1, round(length * 0.75 * (solver.reltol * solver.trtol / 7) ** (1 / 3) / solver.window))
+    frequency = periods / length
+    lines = ["* race windows: step control of the bench, not part of the converter"]
+    for frame in range(frames):
+        start = track_start(frame) + RACE[0]
+        for name, phase in (("sine", 0), ("cosine", 90)):
+            node = f"race_{name}{frame}"
+            lines += [f"Vrace_{name}{frame}a {node} {node}m sin(0 1 {frequency:.6e} {start:.6e} 0 {phase})",
+                      f"Vrace_{name}{frame}b {node}m 0 sin(0 -1 {frequency:.6e} {start + length:.6e} 0 {phase})",
+                      f"Crace_{name}{frame} {node} 0 1p"]
+    return lines
+
+
+def _options(setting, subtractor, outputs, solver):
     """Solver settings of the long runs, and the start of the subtractor's common-mode loop."""
-    # The whole converter's operating point converges only with the default reltol of 1e-3 and
-    # the KLU solver, and a conversion then costs a fifth of the time it takes at 1e-4. The
-    # residue chain stopped with a collapsed step at 1e-3, so it keeps the project's 1e-4.
-    lines = [f".option reltol={reltol} klu"]
+    lines = [f".option reltol={solver.reltol:g} trtol={solver.trtol:g} klu"]
     # CMC and the summing nodes have no DC path, so the operating point leaves the subtractor's
     # outputs at a rail and the switched-capacitor loop needs five conversions to pull them back.
     # Start them where the loop holds them: CMC a few mV above VBN, the rest at VCM.
@@ -193,39 +262,52 @@ def bias_levels(setting):
     return levels
 
 
-def _control(name, saved, stop):
-    # The encoder's bridges would cut trtol to 1 for the whole circuit; its inputs are read only
-    # at its capture strobes, long after they settle, so the analog steps keep the usual trtol.
-    # The step is left free between edges, where a fixed maximum step cost most of the time.
-    return [".control", "set num_threads=1", "set xtrtol=7", "set filetype=binary", "save " + " ".join(saved),
-            f"tran 500p {stop:.4e}", f"write {name}.raw", "quit", ".endc", ".end"]
+def _control(name, saved, stop, solver):
+    # The bridges set trtol for the whole circuit through xtrtol, so it follows the solver too.
+    limit = f" 0 {solver.max_step:.4e}" if solver.max_step else ""
+    return [".control", "set num_threads=1", f"set xtrtol={solver.trtol:g}", "set filetype=binary",
+            "save " + " ".join(saved), f"tran 500p {stop:.4e}{limit}", "rusage all", f"write {name}.raw", "quit", ".endc", ".end"]
 
 
-def run_all(setting, decks, minutes):
-    """Run the decks side by side, one thread each; any failure stops the bench."""
+def simulate(deck, minutes):
+    """Run one deck in ngspice; a collapsed step or any error fails it. Returns the raw file."""
+    log = deck.with_suffix(".log")
+    raw = deck.with_suffix(".raw")
+    raw.unlink(missing_ok=True)
+    with open(log, "w") as stream:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT)
+        deadline = time.monotonic() + minutes * 60
+        while True:
+            pid, status, usage = os.wait4(process.pid, os.WNOHANG)
+            if pid:
+                break
+            if time.monotonic() > deadline:
+                process.kill()
+                process.wait()
+                raise RuntimeError(f"{deck.name}: still running after {minutes} minutes; see {log}")
+            time.sleep(1)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    CPU_SECONDS[deck.name] = usage.ru_utime + usage.ru_stime
+    text = log.read_text(errors="replace")
+    bad = [line[-160:] for line in text.split("\n")
+           if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "aborted" in line]
+    if process.returncode or bad or not raw.exists():
+        raise RuntimeError(f"{deck.name}: ngspice failed ({process.returncode}): {bad[:2]}; see {log}")
+    return raw
 
-    def attempt(deck):
-        log = deck.with_suffix(".log")
-        deck.with_suffix(".raw").unlink(missing_ok=True)
-        with open(log, "w") as stream:
-            done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=stream, stderr=subprocess.STDOUT,
-                                  timeout=minutes * 60)
-        text = log.read_text(errors="replace")
-        bad = [line[-160:] for line in text.split("\n")
-               if line.lower().startswith(("error", "fatal")) or "timestep too small" in line.lower() or "aborted" in line]
-        return done.returncode, bad
+
+def run_all(setting, decks, minutes, finished=None):
+    """Run the decks side by side, one thread each; any failure stops the bench.
+
+    finished(deck, raw) is called as each simulation ends.
+    """
 
     def one(deck):
-        code, bad = attempt(deck)
-        if bad and any("timestep too small" in line.lower() for line in bad) and "set xtrtol=7" in deck.read_text():
-            # A collapsed step can follow an encoder event that the looser step control overran:
-            # run the piece again with the simulator's own trtol for the bridges.
-            say(f"{deck.name}: the step collapsed; running it again with trtol 1 at the bridges")
-            deck.write_text(deck.read_text().replace("set xtrtol=7", "set xtrtol=1"))
-            code, bad = attempt(deck)
-        if code or bad or not deck.with_suffix(".raw").exists():
-            raise RuntimeError(f"{deck.name}: ngspice failed ({code}): {bad[:2]}; see {deck.with_suffix('.log')}")
-        return deck.with_suffix(".raw")
+        raw = simulate(deck, minutes)
+        say(f"{deck.name}: done, {CPU_SECONDS[deck.name]:.0f} s of CPU")
+        if finished:
+            finished(deck, raw)
+        return raw
 
     say(f"running {len(decks)} simulations side by side")
     with ThreadPoolExecutor(len(decks)) as pool:
@@ -234,7 +316,7 @@ def run_all(setting, decks, minutes):
 
 def line_nodes(stage):
     """The UP-path and DN-path nodes at the input of delay comparator `stage`."""
-    return f"{CORE}xvdl.u{stage + 25}", f"{CORE}xvdl.d{stage + 25}"
+    return f"{CORE}xvdl.u{stage + 10}", f"{CORE}xvdl.d{stage + 10}"
 
 
 def preamp_nodes(index):
@@ -254,7 +336,7 @@ def _bits(wave, names, when, vdd):
     return [spiceraw.at(wave["time"], wave[f"v({name})"], when) > vdd / 2 for name in names]
 
 
-def conversions(raw, vins, vdd, keep_from=1):
+def conversions(raw, vins, vdd, keep_from=0):
     """One Conversion for each frame from keep_from on, read from the run's waveforms."""
     wave = spiceraw.read(raw)
     time, half = wave["time"], vdd / 2
@@ -294,6 +376,42 @@ def source_powers(raw, vdd, first_frame, frames):
     return [(name, spiceraw.mean(time, power, start, stop)) for name, power in into.items()]
 
 
+def logic_deck(setting, name, frames=2):
+    """The timing logic at transistor level on its own supply, driving the phase line drivers.
+
+    The benches co-simulate the logic, so the power row takes its share from this run. The drivers
+    and their lines are in the converter runs already and only load the logic here.
+    """
+    stop = track_start(frames) + 1e-9
+    lines = [f"* {name}: timing logic on kit cells, {frames} conversions", f".include {setting.header}",
+             f".include {setting.netlist}", f".include {ROOT}/spice/phases.spice",
+             f".include {os.path.expandvars(KIT_CELLS)}", f".include {ROOT}/build/rtl/adc_timing.spice"]
+    lines += _sources(setting.vdd, [0.6] * frames, 16)
+    lines += [
+        "* logic supply apart from the drivers'",
+        f"Vlogic vdd_logic 0 {setting.vdd}",
+        "Xtiming clk rst_n mode phe_l stb_l en_l pre_l launch_l capc capf vdd_logic vss adc_timing",
+        "Xdrivers phe_l stb_l en_l pre_l launch_l phe phs phr stb en pre launch vdd vss phase_drivers",
+        "* the encoder's strobe inputs",
+        "XWC capc vss cparasitic C=10f",
+        "XWF capf vss cparasitic C=10f",
+        ".control", "set num_threads=1", "set filetype=binary", "save i(vlogic) i(vclk) v(clk) v(launch)",
+        f"tran 100p {stop:.4e}", f"write {name}.raw", "quit", ".endc", ".end",
+    ]
+    path = setting.folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def logic_power(raw, vdd, frames=2):
+    """Mean power of the logic from its supply and CLK over the last conversion of a logic_deck run, in W."""
+    wave = spiceraw.read(raw)
+    time = wave["time"]
+    start, stop = track_start(frames - 1), track_start(frames)
+    power = vdd * -wave["i(vlogic)"] + wave["v(clk)"] * -wave["i(vclk)"]
+    return spiceraw.mean(time, power, start, stop)
+
+
 def _phase(name, vdd, rise, fall, frames):
     """A phase from 50 ohm with 100 ps edges, high from `rise` to `fall` (ns into each conversion)."""
     points = [(0.0, 0.0)]
@@ -305,14 +423,14 @@ def _phase(name, vdd, rise, fall, frames):
     return [f"V{name} {name}_source 0 pwl({text})", f"R{name} {name}_source {name} 50"]
 
 
-def chain_deck(setting, name, vin, coarse_codes, trim):
+def chain_deck(setting, name, vin, coarse_codes, trim, solver=CHAIN):
     """The chain that sets the coarse-to-fine ratio: ladder, DAC, subtractor, V2D and vernier, coarse codes forced."""
     frames = len(coarse_codes)
     stop = track_start(frames - 1) + 60e-9
     lines = [f"* {name}: residue chain, coarse codes {coarse_codes}, trim {trim}",
              f".include {setting.header}", f".include {setting.netlist}",
              f".include {ROOT}/spice/sub.spice", f".include {ROOT}/spice/vdl.spice"]
-    lines += _options(setting, "xsub.", ["vop", "von"], "1e-4")
+    lines += _options(setting, "xsub.", ["vop", "von"], solver)
     lines += _sources(setting.vdd, [vin] * frames, trim)
     lines += ["* phases as the timing logic makes them (ns into each conversion)"]
     for phase, rise, fall in (("phe", 0.0, 9.375), ("phs", 0.4, 9.8), ("phr", 10.2, 50.0), ("en", 18.75, 46.875),
@@ -335,15 +453,16 @@ def chain_deck(setting, name, vin, coarse_codes, trim):
         "Xdac " + " ".join(f"ct{k}" for k in range(7)) + " en t1 t3 t5 t7 t9 t11 t13 t15 vs vdd vss dac_sel",
         "Xsub vs vcm vop von phe phs phr vbn vbp vdd vss sub",
         f"Xtrim iv2d {trims} ibt vdd vss v2d_bias",
-        "Xv2d vop von ibt launch up dn vdd vss v2d",
-        f"Xvdl up dn vbn vbp {ft} vdd vss vdl",
+        "Xv2d vop von ibt launch pre up dn vdd vss v2d",
+        "Xreplica vbp t7 t8 t9 t10 vbns vbnf vbnl vbnh vdd vss vdl_bias",
+        f"Xvdl up dn pre vbns vbnf vbnl vbnh {ft} vdd vss vdl",
         "* comparator inputs on the sampled node, and the encoder's load on the fine lines",
         "XWVS vs vss cparasitic C=340f",
     ]
     lines += [f"XWFT{k} ft{k} vss cparasitic C=10f" for k in range(48)]
     saved = ["v(launch)"] + [f"v({node})" for stage in range(STAGES) for node in line_nodes(stage)]
     saved = [node.replace(CORE, "") for node in saved] + [f"v(ft{k})" for k in range(48)] + ["v(vop)", "v(von)"]
-    lines += _control(name, saved, stop)
+    lines += _control(name, saved, stop, solver)
     path = setting.folder / f"{name}.sp"
     path.write_text("\n".join(lines) + "\n")
     return path

@@ -1,59 +1,84 @@
 """Ramp of 32 conversions at 1 LSB steps on the code centres 112 to 143, around the coarse step at 0.6 V."""
 
 import argparse
-import resource
 import sys
+import threading
 
 import converter as run
 from meas.transfer import TransferError, average_power, endpoint_inl, located_transfer
+from meas.trimsearch import TrimSearchError, search
 
 CODES = list(range(112, 144))
 TARGET_STEP = 32.0
+STEP_TOLERANCE = 0.25
 
 
 def trim_search(setting, minutes):
     """The trim code that makes F move by 32 between residues of +50 and -50 mV at the ramp's coarse step."""
-    # Both conversions sample 0.6 V: coarse 3 leaves +50 mV on the 0.55 V tap, coarse 4 leaves -50 mV on 0.65 V.
-    tried = {}
 
+    # Both conversions sample 0.6 V: coarse 3 leaves +50 mV on the 0.55 V tap, coarse 4 leaves -50 mV on 0.65 V.
     def measure(codes):
         decks = [run.chain_deck(setting, f"trim{code}", 0.6, [3, 4], code) for code in codes]
+        steps = {}
         for code, raw in zip(codes, run.run_all(setting, decks, minutes)):
             fine = run.chain_fine(raw, 2, setting.vdd)
-            tried[code] = fine[0] - fine[1]
-            run.say(f"trim {code}: F {fine[0]:.3f} at +50 mV, {fine[1]:.3f} at -50 mV, step {tried[code]:.3f}")
+            steps[code] = fine[0] - fine[1]
+            run.say(f"trim {code}: F {fine[0]:.3f} at +50 mV, {fine[1]:.3f} at -50 mV, step {steps[code]:.3f}")
+        return steps
 
-    # The step falls with the code (more code, less current, more gain): two codes give its slope.
-    measure([16, 24])
-    slope = (tried[24] - tried[16]) / 8
-    if slope <= 0:
-        raise SystemExit("trim search: the fine step does not grow with the trim code")
-    guess = min(31, max(0, round(16 + (TARGET_STEP - tried[16]) / slope)))
-    if guess not in tried:
-        measure([guess])
-    best = min(tried, key=lambda code: abs(tried[code] - TARGET_STEP))
-    run.say(f"trim search: code {best}, step {tried[best]:.3f}")
-    return best, tried[best]
+    found = search(measure, TARGET_STEP, STEP_TOLERANCE)
+    run.say(f"trim search: code {found.code}, step {found.value:.3f} after {len(found.tried)} codes")
+    return found
 
 
-def ramp(setting, codes, trim, chunks, minutes, prefix):
-    """Run the ramp in `chunks` pieces side by side, each after one warm-up conversion."""
+def ideal_code(vin):
+    return int((vin - 0.2) // run.LSB)
+
+
+def ramp(setting, codes, trim, chunks, minutes, prefix, with_logic=True):
+    """Run the ramp in `chunks` pieces side by side, with the timing logic's power run beside them."""
     size = -(-len(codes) // chunks)
     pieces = [codes[n * size:(n + 1) * size] for n in range(chunks) if codes[n * size:(n + 1) * size]]
-    decks, inputs = [], []
+    decks, inputs = [], {}
     for number, piece in enumerate(pieces):
-        vins = [run.code_centre(piece[0] - 1)] + [run.code_centre(code) for code in piece]
-        decks.append(run.converter_deck(setting, f"{prefix}{number}", vins, trim, run.analysis_nodes()))
-        inputs.append(vins)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime
-    raws = run.run_all(setting, decks, minutes)
-    cpu = resource.getrusage(resource.RUSAGE_CHILDREN).ru_utime - before
-    print(f"cpu_s_per_conversion = {cpu / sum(len(vins) for vins in inputs):.1f}")
-    found, powers = [], []
-    for raw, vins in zip(raws, inputs):
-        found += run.conversions(raw, vins, setting.vdd)
-        powers.append(average_power(run.source_powers(raw, setting.vdd, 1, len(vins) - 1)))
-    return found, sum(powers) / len(powers)
+        vins = [run.code_centre(piece[0] - 1)] * run.WARM_UP + [run.code_centre(code) for code in piece]
+        deck = run.converter_deck(setting, f"{prefix}{number}", vins, trim, run.analysis_nodes())
+        decks.append(deck)
+        inputs[deck.name] = vins
+    logic = [run.logic_deck(setting, f"{prefix}_logic")] if with_logic else []
+    found, powers, lock = {}, {}, threading.Lock()
+
+    # Print each piece's conversions as it ends
+    def finished(deck, raw):
+        if deck.name not in inputs:
+            return
+        vins = inputs[deck.name]
+        piece = run.conversions(raw, vins, setting.vdd, run.WARM_UP)
+        with lock:
+            found[deck.name] = piece
+            frames = len(vins) - run.WARM_UP
+            powers[deck.name] = average_power(run.source_powers(raw, setting.vdd, run.WARM_UP, frames))
+            for one in piece:
+                ideal = ideal_code(one.vin)
+                run.say(f"vin {one.vin:.6f} V: C {one.coarse} F {one.fine} D {one.code}, ideal {ideal}, "
+                        f"error {one.code - ideal:+d}")
+
+    raws = run.run_all(setting, decks + logic, minutes, finished)
+    cpu = sum(run.CPU_SECONDS[deck.name] for deck in decks)
+    print(f"cpu_s_per_conversion = {cpu / sum(len(vins) for vins in inputs.values()):.1f}")
+    conversions = [one for deck in decks for one in found[deck.name]]
+    power = sum(powers.values()) / len(powers)
+    if with_logic:
+        power += run.logic_power(raws[-1], setting.vdd)
+    return conversions, power
+
+
+def check_codes(found):
+    """Say whether every code is within 1 LSB of its ideal code; exit non-zero if not."""
+    worst = max(abs(one.code - ideal_code(one.vin)) for one in found)
+    if worst > 1:
+        sys.exit(f"a code is off by {worst} LSB: not every code is within 1 LSB")
+    print(f"every code is within 1 LSB (worst {worst} LSB over {len(found)} conversions)")
 
 
 def main():
@@ -64,31 +89,44 @@ def main():
     parser.add_argument("--minutes", type=float, default=60)
     parser.add_argument("--codes", type=int, nargs=2, default=[CODES[0], CODES[-1]], metavar=("FIRST", "LAST"),
                         help="a shorter ramp, for a quick look")
+    parser.add_argument("--check", action="store_true",
+                        help="print the codes and whether each is within 1 LSB, without the ramp's figures")
     args = parser.parse_args()
     setting = run.Setting.from_environment()
     if args.search == (args.trim is not None):
         sys.exit("ramp: give either --trim CODE or --search")
 
+    # Trim
     if args.search:
-        trim, step = trim_search(setting, args.minutes)
+        try:
+            found = trim_search(setting, args.minutes)
+        except TrimSearchError as error:
+            sys.exit(f"ramp: trim search: {error}")
+        trim = found.code
         print(f"trim_code = {trim}")
-        print(f"trim_fine_step = {step:.4f}")
+        print(f"trim_margin = {min(trim, 31 - trim)}")
+        print(f"trim_fine_step = {found.value:.4f}")
+        if found.at_end:
+            sys.exit(f"ramp: the trim search ended at code {trim}, the end of the range")
     else:
         trim = args.trim
-    codes = list(range(args.codes[0], args.codes[1] + 1))
-    found, power = ramp(setting, codes, trim, args.chunks, args.minutes, "ramp")
 
-    for one in found:
-        run.say(f"vin {one.vin:.6f} V: C {one.coarse} F {one.fine} D {one.code}")
+    # Conversions
+    codes = list(range(args.codes[0], args.codes[1] + 1))
+    found, power = ramp(setting, codes, trim, args.chunks, args.minutes, "ramp", with_logic=not args.check)
+    if args.check:
+        check_codes(found)
+        return
+
+    # Figures
     codes = [one.code for one in found]
     try:
         inl = endpoint_inl([one.vin for one in found], codes)
         located = located_transfer(found, run.LSB)
     except TransferError as error:
         sys.exit(f"ramp: {error}")
-    ideal = [round((one.vin - 0.2) / run.LSB - 0.5) for one in found]
     print(f"inl_lsb = {inl:.4f}")
-    print(f"raw_code_error_lsb = {max(abs(a - b) for a, b in zip(codes, ideal))}")
+    print(f"raw_code_error_lsb = {max(abs(one.code - ideal_code(one.vin)) for one in found)}")
     print(f"dnl_lsb = {located.dnl_max:.4f}")
     print(f"missing_codes = {len(located.missing)}")
     print(f"nonmonotonic = {located.down_steps}")

@@ -1,4 +1,4 @@
-startup: supply ramp with the clock running, reset released late
+startup: supply ramp with the clock running, reset released late; time until the sequence, the boost and the subtractor common mode settle
 .include ../spice/phases.spice
 .include ../spice/sub.spice
 .include ../build/rtl/adc_timing.spice
@@ -30,7 +30,7 @@ Xladder refp refn t1 t2 t3 t4 t5 t6 t7 t8 t9 t10 t11 t12 t13 t14 t15 ladder
 Xsample vin vs phs vdd vss bootsw
 Xsub vs vcm vop von phe phs phr vbn vbp vdd vss sub
 Xtrim iv2d vss vss vss vss vdd ibt vdd vss v2d_bias
-Xv2d vop von ibt launch up dn vdd vss v2d
+Xv2d vop von ibt launch pre up dn vdd vss v2d
 XWUP up vss cparasitic C=20f
 XWDN dn vss cparasitic C=20f
 XWVS vs vss cparasitic C=340f
@@ -38,34 +38,89 @@ XWVS vs vss cparasitic C=340f
 * solver: the default reltol and KLU, as in the whole-converter runs
 .option reltol=1e-3 klu
 
-* common mode of the subtractor output, for the measures only
+* common mode of the subtractor output and the switch's boost, for the measures only
 Bcm cm 0 V=(v(vop)+v(von))/2
 Bboost boost 0 V=v(xsample.g)-v(vin)
 
+.save v(vdd) v(phs) v(launch) v(cm) v(boost)
 .control
-tran 500p 700n
-* sequence running: the second sampling edge after reset
-meas tran t_sequence when v(phs)={vdd/2} fall=2 td=200n
-* switch boosted: gate above the input by 0.8 VDD
-meas tran t_boost when v(boost)={0.8*vdd} rise=1 td=200n
-* common mode settled: at the launch of the fifth and ninth conversions after reset
-* (tracks start at 203.125 ns, one every 50 ns) it has moved by less than 10 mV
-meas tran cm_fifth find v(cm) at=440.125n
-meas tran cm_ninth find v(cm) at=640.125n
-let cm_drift = abs(cm_ninth - cm_fifth)
-let t_cm = 440.125e-9
-let ready = t_sequence
-if t_boost > ready
-  let ready = t_boost
+set num_threads=1
+tran 500p 1100n
+
+* counted from the supply at 90 %
+let level = v(vdd)[length(v(vdd))-1]
+let half = level/2
+let level90 = 0.9*level
+meas tran t_supply when v(vdd)=$&level90 rise=1
+
+* phase sequence: the first PHS fall after reset from which every period is 50 ns within 0.1 ns
+let falls = 16
+let t_fall = vector(falls)
+let k = 0
+while k < falls
+  let edge = k + 1
+  meas tran tf when v(phs)=$&half fall=$&edge td=200n
+  let t_fall[k] = tf
+  let k = k + 1
 end
-if t_cm > ready
-  let ready = t_cm
+let t_sequence = t_fall[falls-1]
+let k = falls - 2
+while k >= 0
+  if abs(t_fall[k+1] - t_fall[k] - 50n) > 0.1n
+    break
+  end
+  let t_sequence = t_fall[k]
+  let k = k - 1
 end
-if cm_drift > 0.01
-  let ready = 1e-5
+
+* boost, 1 ns before each sampling edge, and the output common mode, 0.2 ns before each launch:
+* each settles when it enters and stays within 2 mV of its value in the last conversion
+let boost_at = vector(falls)
+let cm_at = vector(falls)
+let t_launch = vector(falls)
+let k = 0
+while k < falls
+  let edge = k + 1
+  let t_probe = t_fall[k] - 1n
+  meas tran boost_k find v(boost) at=$&t_probe
+  let boost_at[k] = boost_k
+  meas tran tl when v(launch)=$&half rise=$&edge td=200n
+  let t_launch[k] = tl
+  let t_probe = tl - 0.2n
+  meas tran cm_k find v(cm) at=$&t_probe
+  let cm_at[k] = cm_k
+  let k = k + 1
 end
-let ready_ns = ready*1e9
+let t_boost = t_fall[falls-1]
+let t_cm = t_launch[falls-1]
+let k = falls - 2
+while k >= 0
+  if abs(boost_at[k] - boost_at[falls-1]) > 2m
+    break
+  end
+  let t_boost = t_fall[k]
+  let k = k - 1
+end
+let k = falls - 2
+while k >= 0
+  if abs(cm_at[k] - cm_at[falls-1]) > 2m
+    break
+  end
+  let t_cm = t_launch[k]
+  let k = k - 1
+end
+
+* the boost must also be there: gate above the input by 0.65 VDD (unboosted it is VDD - VIN)
+let boost_final_v = boost_at[falls-1]
+let cm_final_mv = 1000*cm_at[falls-1]
+let sequence_ns = (t_sequence - t_supply)*1e9
+let boost_ns = (t_boost - t_supply)*1e9
+let cm_ns = (t_cm - t_supply)*1e9
+let ready_ns = max(max(sequence_ns, boost_ns), cm_ns)
+if boost_final_v < 0.65*level
+  let ready_ns = 1e4
+end
+print sequence_ns boost_ns cm_ns boost_final_v cm_final_mv
 print ready_ns
-print cm_drift
 .endc
 .end

@@ -10,8 +10,9 @@ from pathlib import Path
 import numpy as np
 
 ROOT = Path.cwd()
-sys.path.insert(0, str(ROOT / "meas"))
-from linefit import max_deviation  # noqa: E402
+sys.path.insert(0, str(ROOT))
+from meas.linefit import max_deviation  # noqa: E402
+from meas.trimsearch import TrimSearchError, search  # noqa: E402
 
 WORK = Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -20,18 +21,23 @@ VDD = float(os.environ["SIGNOFF_VDD"])
 
 FINE_LSB_MV = 6.25
 CM = 0.6
-PERIOD = 8e-9
-TRIM_PERIOD = 6e-9
-WIDTH = 3e-9
-FIRST = 2e-9
+STAGES = 48
+LEAD = 9
+# one frame of a V2D-only deck, and of a whole-line deck (ns)
+SHORT = {"pre": (0.5, 3.5), "launch": 4.0, "period": 8.0}
+LONG = {"pre": (1.0, 10.4), "launch": 13.5, "period": 29.5}
+# the search stops within half the largest gain step of the trim law
+TOLERANCE = 0.0075
+# PRE is high at the operating point and until the first frame (ns)
+POWER_UP = 2.0
 
 
 def log(text):
-    print(text, file=sys.stderr, flush=True)
+    print(f"v2d_lin: {text}", file=sys.stderr, flush=True)
 
 
 def fail(text):
-    log(f"v2d_lin: {text}")
+    log(text)
     sys.exit(1)
 
 
@@ -39,211 +45,232 @@ def code_bits(code):
     return [(code >> bit) & 1 for bit in range(5)]
 
 
-def pwl(times, values, edge=100e-12):
-    """Stepwise PWL: values[i] holds from times[i]."""
+def steps(times, values, edge=0.1):
+    """PWL text that holds values[i] from times[i] (ns) and moves in `edge` ns."""
     points = [(0.0, values[0])]
     for t, v in zip(times[1:], values[1:]):
-        points.append((t, points[-1][1]))
-        points.append((t + edge, v))
-    return " ".join(f"{t:.6e} {v:.6g}" for t, v in points)
+        points += [(t, points[-1][1]), (t + edge, v)]
+    return " ".join(f"{t:.4f}n {v:.5g}" for t, v in points)
 
 
-def preamble(title):
-    return f"""{title}
-.include {HEADER}
-.include {NETLIST}
-.options rshunt=1e9
-
-* supplies and the bias the bias block would give
-Vdd VDD 0 {VDD}
-Vss VSS 0 0
-Ibias 0 IBIAS 10u
-Rbias IBIAS 0 10meg
-XMN0 IBIAS IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
-XMN1 VBP IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
-XMP0 VBP VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1
-XMP1 VBN VBP VDD VDD sg13_lv_pmos w=4u l=1u ng=1 m=1
-XMN2 VBN VBN VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
-XMN3 IV2D IBIAS VSS VSS sg13_lv_nmos w=2u l=1u ng=1 m=1
-XC0 VBN VSS cap_cmim w=20e-6 l=20e-6 m=1
-XC1 VDD VBP cap_cmim w=20e-6 l=20e-6 m=1
-"""
-
-
-def stimulus(launches, vd_values, codes, change, period=PERIOD, width=WIDTH):
-    """LAUNCH pulses at launches; Vd and TRIM change at change times."""
-    lines = [f"Vlaunch launch 0 PULSE(0 {VDD} {FIRST:.4e} 100p 100p {width:.4e} {period:.4e})",
-             "Rlaunch launch LAUNCH 50"]
-    vop = [CM + v / 2 for v in vd_values]
-    von = [CM - v / 2 for v in vd_values]
-    lines += [f"Vop op 0 PWL({pwl(change, vop)})", f"Von on 0 PWL({pwl(change, von)})",
-              "Rop op VOP 1k", "Ron on VON 1k", "Cop VOP 0 200f", "Con VON 0 200f"]
+def fixture(frame, vd, cm, codes):
+    """Supplies, the real bias, ladder, replica and trim blocks, the V2D, and its sources."""
+    count = len(vd)
+    starts = [POWER_UP + k * frame["period"] for k in range(count)]
+    pre, launch = [], []
+    for start in starts:
+        pre += [(start + frame["pre"][0], VDD), (start + frame["pre"][1], 0.0)]
+        launch += [(start + frame["pre"][0], 0.0), (start + frame["launch"], VDD)]
+    lines = [
+        f".include {HEADER}", f".include {NETLIST}", f".include {ROOT / 'spice' / 'vdl.spice'}",
+        "", "* supplies, references and the bias current",
+        f"Vsupply VDD 0 {VDD}", "Vground VSS 0 0",
+        "Vrefp refp 0 1.0", "Rrefp refp REFP 10", "Vrefn refn 0 0.2", "Rrefn refn REFN 10",
+        "Ibias 0 IBIAS 10u", "Rbias IBIAS 0 10meg",
+        "", "* the blocks that set the currents",
+        "Xbias IBIAS REFP REFN VCM VBN VBP IV2D VDD VSS bias",
+        "Xladder REFP REFN " + " ".join(f"T{k}" for k in range(1, 16)) + " ladder",
+        "Xreplica VBP T7 T8 T9 T10 VBNS VBNF VBNL VBNH VDD VSS vdl_bias",
+        "Xtrim IV2D TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBT VDD VSS v2d_bias",
+        "Xv2d VOP VON IBT LAUNCH PRE UP DN VDD VSS v2d",
+        "", "* residue, trim and phases from 50 ohm (the residue through the subtractor's 1 kohm)",
+        f"Vop op 0 PWL({steps(starts, [c + v / 2 for c, v in zip(cm, vd)])})",
+        f"Von on 0 PWL({steps(starts, [c - v / 2 for c, v in zip(cm, vd)])})",
+        "Rop op VOP 1k", "Ron on VON 1k", "XCop VOP VSS cparasitic C=200f", "XCon VON VSS cparasitic C=200f",
+    ]
     for bit in range(5):
-        levels = [VDD * code_bits(c)[bit] for c in codes]
-        lines.append(f"Vtrim{bit} trim{bit} 0 PWL({pwl(change, levels)})")
+        lines.append(f"Vtrim{bit} trim{bit} 0 PWL({steps(starts, [VDD * code_bits(c)[bit] for c in codes])})")
         lines.append(f"Rtrim{bit} trim{bit} TRIM{bit} 50")
-    lines.append("XV2DB IV2D TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBT VDD VSS v2d_bias")
-    lines.append("XV2D VOP VON IBT LAUNCH UP DN VDD VSS v2d")
-    return "\n".join(lines) + "\n"
+    for name, points in (("pre", pre), ("launch", launch)):
+        pwl = [(0.0, VDD if name == "pre" else 0.0)]
+        for t, v in points:
+            pwl += [(t, pwl[-1][1]), (t + 0.1, v)]
+        text = " ".join(f"{t:.4f}n {v:.4g}" for t, v in pwl)
+        lines += [f"V{name} {name}_source 0 PWL({text})", f"R{name} {name}_source {name.upper()} 50"]
+    return lines, starts
 
 
-def run(name, deck, expected):
+def control(stop, measures, step=20e-12):
+    # The operating point of 64 stages of latches converges at ss_cold only with PRE high,
+    # a 1 Gohm shunt on every node and KLU.
+    return [".options rshunt=1e9", ".control", "set num_threads=1", "option klu",
+            f"tran 5p {stop:.4f}n 0 {step:.3e}", *measures, ".endc", ".end"]
+
+
+def run(name, lines, expected):
     path = WORK / f"{name}.sp"
-    path.write_text(deck)
-    log(f"v2d_lin: running {name}")
-    result = subprocess.run(["ngspice", "-b", path.name], cwd=WORK, capture_output=True, text=True)
-    (WORK / f"{name}.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0:
-        fail(f"{name}: ngspice exited {result.returncode}")
+    path.write_text(f"* v2d_lin: {name}\n" + "\n".join(lines) + "\n")
+    log(f"running {name}")
+    done = subprocess.run(["ngspice", "-b", path.name], cwd=WORK, capture_output=True, text=True)
+    (WORK / f"{name}.log").write_text(done.stdout + done.stderr)
+    if done.returncode != 0:
+        fail(f"{name}: ngspice exited {done.returncode}")
     values = {m.group(1).lower(): float(m.group(2))
-              for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", result.stdout, re.M)}
+              for m in re.finditer(r"^\s*(\w+)\s*=\s*([-+0-9.eE]+)", done.stdout, re.M)}
     missing = [k for k in expected if k.lower() not in values]
     if missing:
-        fail(f"{name}: no value for {', '.join(missing[:5])}")
+        fail(f"{name}: no value for {', '.join(missing[:5])}; see {path.with_suffix('.log')}")
     return values
 
 
-def edge_meas(count, which=None, period=PERIOD):
-    """Rising crossings of UP and DN after the launches listed."""
-    lines = []
-    for i in range(count) if which is None else which:
-        t = FIRST + i * period - 0.2e-9
-        lines.append(f"meas tran up{i} when v(UP)={VDD / 2} rise=1 from={t:.4e}")
-        lines.append(f"meas tran dn{i} when v(DN)={VDD / 2} rise=1 from={t:.4e}")
-    return "\n".join(lines) + "\n"
+def crossing(node, label, after):
+    return f"meas tran {label} when v({node})={VDD / 2} rise=1 from={after:.4f}n"
 
 
-def delays(values, which):
-    return np.array([values[f"dn{i}"] - values[f"up{i}"] for i in which]) * 1e12
+def load_lines():
+    """The two lead stages that load the V2D in the converter."""
+    return ["Xlead0 UP DN u1 d1 PRE VBNH VBNL VDD VSS vdl_lead", "Xlead1 u1 d1 u2 d2 PRE VBNH VBNL VDD VSS vdl_lead"]
 
 
-def control(stop, body):
-    return f".control\nset num_threads=1\ntran 10p {stop:.4e}\n{body}.endc\n.end\n"
+def v2d_deck(name, vd, cm, codes, measured):
+    """Delta t of the V2D alone at each frame listed in measured."""
+    lines, starts = fixture(SHORT, vd, cm, codes)
+    lines += ["", "* its load in the converter"] + load_lines()
+    measures = []
+    for k in measured:
+        after = starts[k] + SHORT["launch"] - 0.2
+        measures += [crossing("UP", f"up{k}", after), crossing("DN", f"dn{k}", after)]
+    values = run(name, lines + control(starts[-1] + SHORT["period"], measures, 50e-12), [f"up{k}" for k in measured])
+    missing = [k for k in measured if f"dn{k}" not in values]
+    if missing:
+        fail(f"{name}: no DN edge in frame {missing[0]}")
+    return {k: (values[f"dn{k}"] - values[f"up{k}"]) * 1e12 for k in measured}
 
 
-def load_deck():
-    """The vernier's first stage and its dummy loads, as the v2d sees them."""
-    return """Xfirst DN UP d1 u1 VBN VBP VDD VSS vdl_cell
-XMdpu du u1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMdnu du u1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-XMdpd dd d1 VDD VDD sg13_lv_pmos w=1u l=0.13u ng=1 m=1
-XMdnd dd d1 VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
-Xsecond d1 u1 d2 u2 VBN VBP VDD VSS vdl_cell
-XCup UP VSS cparasitic C=2f
-XCdn DN VSS cparasitic C=2f
-"""
+def gain_deck(name, codes):
+    """Kd (ps/mV) at each code from Delta t at Vd = +50 and -50 mV, one deck a code.
+
+    A code change kicks the long-L unit gates of v2d_bias, which settle over tens of ns,
+    so each code starts from its own operating point.
+    """
+    found = {}
+    for code in codes:
+        dt = v2d_deck(f"{name}_{code}", [0.05, 0.05, -0.05], [CM] * 3, [code] * 3, [1, 2])
+        found[code] = (dt[1] - dt[2]) / 100.0
+    return found
 
 
-def vernier_run():
-    """Both lines launched together through the v2d at zero input."""
-    stages = 72
-    ft = " ".join(f"FT{k}" for k in range(48))
-    deck = preamble("v2d_lin: vernier step and F at zero input")
-    deck += f".include {ROOT / 'spice' / 'vdl.spice'}\n"
-    stop = 22e-9
-    deck += stimulus([FIRST], [0.0], [16], [0.0], period=2 * stop, width=stop)
-    deck += "XCup UP VSS cparasitic C=2f\nXCdn DN VSS cparasitic C=2f\n"
-    deck += f"XVDL UP DN VBN VBP {ft} VDD VSS vdl\n"
-    body = ""
-    for j in range(1, stages + 1):
-        body += f"meas tran tu{j} when v(xvdl.u{j})={VDD / 2} rise=1 from={FIRST:.4e}\n"
-        body += f"meas tran td{j} when v(xvdl.d{j})={VDD / 2} rise=1 from={FIRST:.4e}\n"
-    for k in range(48):
-        body += f"meas tran ft{k} find v(FT{k}) at={stop - 0.5e-9:.4e}\n"
-    deck += control(stop, body)
-    expected = [f"tu{j}" for j in range(1, stages + 1)] + [f"td{j}" for j in range(1, stages + 1)]
-    expected += [f"ft{k}" for k in range(48)]
-    values = run("vernier", deck, expected)
-    stage = np.arange(1, stages + 1)
-    lead = np.array([values[f"td{j}"] - values[f"tu{j}"] for j in stage]) * 1e12
-    # skip the stage after the change of path, whose input edge is different
-    compare = stage >= 26
-    delta = -np.polyfit(stage[compare], lead[compare], 1)[0]
-    delta_lead = np.polyfit(stage[1:24], lead[1:24], 1)[0]
-    f_zero = sum(1 for k in range(48) if values[f"ft{k}"] > VDD / 2)
-    return delta, delta_lead, f_zero
-
-
-def trim_run():
-    """Kd at every code from Delta t at Vd = +-50 mV."""
-    # A code change kicks the mirror gate of v2d_bias, which settles in several ns,
-    # so each code gets settling launches before both measured ones.
-    seq_vd, seq_code, measured = [], [], []
-    for code in range(32):
-        for vd, keep in ((0.05, False), (0.05, False), (0.05, True), (-0.05, False), (-0.05, True)):
-            if keep:
-                measured.append(len(seq_vd))
-            seq_vd.append(vd)
-            seq_code.append(code)
-    count = len(seq_vd)
-    launches = [FIRST + i * TRIM_PERIOD for i in range(count)]
-    change = [0.0] + [t + WIDTH + 0.5e-9 for t in launches[:-1]]
-    deck = preamble("v2d_lin: delay gain at every trim code")
-    deck += stimulus(launches, seq_vd, seq_code, change, TRIM_PERIOD) + load_deck()
-    deck += control(launches[-1] + TRIM_PERIOD, edge_meas(count, measured, TRIM_PERIOD))
-    values = run("trim", deck, [f"up{i}" for i in measured] + [f"dn{i}" for i in measured])
-    dt = delays(values, measured)
-    return (dt[0::2] - dt[1::2]) / 100.0
-
-
-def sweep_run(code_list, points, settle=3):
-    """Delta t over +-150 mV at each code, one launch a point after settling launches."""
-    vd_grid = np.linspace(-0.15, 0.15, points)
-    seq_vd, seq_code, measured = [], [], []
-    for code in code_list:
-        seq_vd += [vd_grid[0]] * settle
-        seq_code += [code] * settle
-        measured += list(range(len(seq_vd), len(seq_vd) + points))
-        seq_vd += list(vd_grid)
-        seq_code += [code] * points
-    count = len(seq_vd)
-    launches = [FIRST + i * PERIOD for i in range(count)]
-    change = [0.0] + [t + WIDTH + 0.5e-9 for t in launches[:-1]]
-    deck = preamble("v2d_lin: delay difference against Vd")
-    deck += stimulus(launches, seq_vd, seq_code, change) + load_deck()
-    deck += control(launches[-1] + PERIOD, edge_meas(count, measured))
-    values = run("sweep", deck, [f"up{i}" for i in measured] + [f"dn{i}" for i in measured])
-    dt = delays(values, measured)
+def sweep_deck(name, code_list, points=11, settle=1):
+    """Delta t over +-150 mV at each code, one deck a code."""
+    grid = np.linspace(-0.15, 0.15, points)
     out = {}
-    for n, code in enumerate(code_list):
-        out[code] = (vd_grid * 1e3, dt[n * points:(n + 1) * points])
+    for code in code_list:
+        vd = [grid[0]] * settle + list(grid)
+        measured = list(range(settle, settle + points))
+        dt = v2d_deck(f"{name}_{code}", vd, [CM] * len(vd), [code] * len(vd), measured)
+        out[code] = (grid * 1e3, np.array([dt[k] for k in measured]))
     return out
+
+
+def common_mode_deck(name, code):
+    """Delta t at Vd = +-150 mV with the input common mode 30 mV either side of 0.6 V."""
+    vd, cm, measured = [], [], {}
+    for shift in (0.0, -0.03, 0.03):
+        for value in (0.15, -0.15):
+            vd += [value, value]
+            cm += [CM + shift] * 2
+            measured[(shift, value)] = len(vd) - 1
+    dt = v2d_deck(name, vd, cm, [code] * len(vd), list(measured.values()))
+    return max(abs(dt[measured[(shift, value)]] - dt[measured[(0.0, value)]])
+               for shift in (-0.03, 0.03) for value in (0.15, -0.15))
+
+
+def line_deck(name):
+    """The whole line: zero input at code 16, then -150 mV at the low-current end (code 31)."""
+    vd, codes = [0.0, -0.15], [16, 31]
+    lines, starts = fixture(LONG, vd, [CM, CM], codes)
+    ft = " ".join(f"FT{k}" for k in range(STAGES))
+    lines += ["", "* the vernier and the encoder's load", f"Xvdl UP DN PRE VBNS VBNF VBNL VBNH {ft} VDD VSS vdl"]
+    lines += [f"XWFT{k} FT{k} VSS cparasitic C=10f" for k in range(STAGES)]
+    first = starts[0] + LONG["launch"] - 0.2
+    measures = [crossing("LAUNCH", "launch0", first), crossing("UP", "up0", first), crossing("DN", "dn0", first)]
+    for j in range(1, LEAD + STAGES + 1):
+        measures += [crossing(f"xvdl.u{j}", f"u{j}", first), crossing(f"xvdl.d{j}", f"d{j}", first)]
+    read = starts[1] + LONG["pre"][0] - 0.3
+    measures += [f"meas tran ft{k} find v(FT{k}) at={read:.4f}n" for k in range(STAGES)]
+    second = starts[1] + LONG["launch"] - 0.2
+    last = LEAD + STAGES
+    measures += [crossing("LAUNCH", "launch1", second), crossing(f"xvdl.u{last}", "ulast", second),
+                 crossing(f"xvdl.d{last}", "dlast", second)]
+    expected = ["launch0", "up0", "dn0", "launch1", "ulast", "dlast"]
+    expected += [f"{p}{j}" for j in range(1, last + 1) for p in "ud"] + [f"ft{k}" for k in range(STAGES)]
+    values = run(name, lines + control(starts[-1] + LONG["period"], measures), expected)
+
+    index = np.arange(0, last + 1)
+    lead = np.array([values["dn0"] - values["up0"]] + [values[f"d{j}"] - values[f"u{j}"] for j in index[1:]]) * 1e12
+    vernier = index >= LEAD + 2
+    delta = -np.polyfit(index[vernier], lead[vernier], 1)[0]
+    lead_step = np.polyfit(index[:LEAD + 1], lead[:LEAD + 1], 1)[0]
+    f_zero = sum(1 for k in range(STAGES) if values[f"ft{k}"] > VDD / 2)
+    # the converter launches at 37.5 ns, and both edges must reach the last stage well before FT is captured at 53.1 ns
+    resolved = 37.5 + (max(values["ulast"], values["dlast"]) - values["launch1"]) * 1e9
+    return {"delta": delta, "lead_step": lead_step, "t0": lead[LEAD] - lead[0], "f_zero": f_zero,
+            "resolved": resolved, "v2d_ns": (values["up0"] - values["launch0"]) * 1e9}
 
 
 def main():
     WORK.mkdir(parents=True, exist_ok=True)
 
-    delta, delta_lead, f_zero = vernier_run()
-    log(f"v2d_lin: delta {delta:.2f} ps (lead stages {delta_lead:.2f} ps), F at zero {f_zero}")
-
-    kd = trim_run()
-    log("v2d_lin: Kd by code (ps/mV) " + " ".join(f"{k:.3f}" for k in kd))
-    if not np.all(np.isfinite(kd)) or np.any(kd <= 0):
+    # Run the line and the gain near both ends and the centre of the trim range
+    line = line_deck("line")
+    delta = line["delta"]
+    log(f"delta {delta:.2f} ps, lead {line['lead_step']:.2f} ps a stage, T0 {line['t0']:.1f} ps, "
+        f"F at zero {line['f_zero']}, V2D {line['v2d_ns']:.2f} ns, resolved at {line['resolved']:.2f} ns")
+    gains = gain_deck("gain", [0, 1, 15, 16, 17, 30, 31])
+    if not all(np.isfinite(k) and k > 0 for k in gains.values()):
         fail("delay gain not positive at every code")
-    trim_code = int(np.argmin(np.abs(kd * FINE_LSB_MV - delta)))
-    step = 100.0 * np.abs(np.diff(kd)) / kd[:-1]
 
-    fits = {}
-    for code, (vd_mv, dt) in sweep_run([trim_code, 0, 31], 15).items():
+    # Search the trim code, reusing the codes already measured
+    def measure(codes):
+        new = [code for code in codes if code not in gains]
+        if new:
+            gains.update(gain_deck("gain", new))
+        found = {code: gains[code] * FINE_LSB_MV / delta for code in codes}
+        log("search: " + ", ".join(f"code {c} ratio {found[c]:.4f}" for c in codes))
+        return found
+
+    try:
+        result = search(measure, 1.0, TOLERANCE)
+        trim_code = result.code
+        margin = 0 if result.at_end else min(trim_code, 31 - trim_code)
+    except TrimSearchError as error:
+        log(f"trim search failed: {error}")
+        trim_code = min(gains, key=lambda code: abs(gains[code] * FINE_LSB_MV / delta - 1.0))
+        margin = -1
+    log(f"trim code {trim_code}")
+    log("Kd by code (ps/mV): " + ", ".join(f"{c}: {gains[c]:.4f}" for c in sorted(gains)))
+
+    # Gain steps where neighbouring codes were measured
+    step = {c: 100.0 * abs(gains[c + 1] - gains[c]) / gains[c] for c in sorted(gains) if c + 1 in gains}
+
+    # Linearity at the trim code and both ends, and the common-mode figure
+    sweeps = sweep_deck("sweep", [trim_code, 0, 31])
+    cm_lead = common_mode_deck("common_mode", trim_code)
+    errors = {}
+    for code, (vd_mv, dt) in sweeps.items():
         deviation, slope = max_deviation(vd_mv, dt)
-        fits[code] = (deviation / (slope * FINE_LSB_MV), slope)
-        log(f"v2d_lin: code {code}: Kd {slope:.4f} ps/mV, residuals up to {deviation:.2f} ps")
+        errors[code] = deviation / delta
+        log(f"code {code}: Kd {slope:.4f} ps/mV, largest residual {deviation:.2f} ps")
 
-    print(f"err_lsb = {fits[trim_code][0]:.4f}")
-    print(f"kd_ps_per_mv = {fits[trim_code][1]:.4f}")
-    print(f"delta_ps = {delta:.3f}")
-    print(f"delta_lead_ps = {delta_lead:.3f}")
-    print(f"kd_ratio16 = {kd[16] * FINE_LSB_MV / delta:.4f}")
+    print(f"err_lsb = {errors[trim_code]:.4f}")
+    print(f"kd_ratio16 = {gains[16] * FINE_LSB_MV / delta:.4f}")
     print(f"trim_code = {trim_code}")
+    print(f"trim_margin = {margin}")
+    print(f"kd_ratio_trimmed = {gains[trim_code] * FINE_LSB_MV / delta:.4f}")
     print(f"gain_step_pct_0 = {step[0]:.3f}")
     print(f"gain_step_pct_16 = {step[16]:.3f}")
     print(f"gain_step_pct_31 = {step[30]:.3f}")
-    print(f"gain_step_pct_max = {step.max():.3f}")
-    print(f"kd_range_pct_0 = {100.0 * (kd[0] / kd[16] - 1):.2f}")
-    print(f"kd_range_pct_31 = {100.0 * (kd[31] / kd[16] - 1):.2f}")
-    print(f"f_zero = {f_zero}")
-    print(f"err_lsb_code0 = {fits[0][0]:.4f}")
-    print(f"err_lsb_code31 = {fits[31][0]:.4f}")
+    print(f"gain_step_pct_max = {max(step.values()):.3f}")
+    print(f"kd_range_pct_0 = {100.0 * (gains[0] / gains[16] - 1):.2f}")
+    print(f"kd_range_pct_31 = {100.0 * (gains[31] / gains[16] - 1):.2f}")
+    print(f"f_zero = {line['f_zero']}")
+    print(f"err_lsb_code0 = {errors[0]:.4f}")
+    print(f"err_lsb_code31 = {errors[31]:.4f}")
+    print(f"delta_ps = {delta:.3f}")
+    print(f"lead_step_ps = {line['lead_step']:.3f}")
+    print(f"t0_delta = {line['t0'] / delta:.3f}")
+    print(f"cm_lead_ps = {cm_lead:.3f}")
+    print(f"resolved_ns = {line['resolved']:.3f}")
 
 
 if __name__ == "__main__":

@@ -160,3 +160,160 @@ test or run of this project that covers it.
      - minor
      - ``cmp_offset`` is judged on mean +- 3 sigma at every corner as well.
      - Project row ``cmp_offset_budget``.
+
+Review of the first landing
+---------------------------
+
+The first landing was read as a design review reads it (every leaf, level,
+bench and the CI script), with new whole-converter runs at the typical corner.
+Its findings (RV) and those of a second reading of the changed plan (CP) are
+below. Figures named here are from the schematic; the README's results name
+the sign-off run behind each row.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - The V2D lines and the vernier followed different delay physics, so the
+       ratio of delay gain to vernier step was 1.12, 1.22 and 1.92 at tt,
+       ss_cold and ff_hot, beyond the trim at ff_hot.
+     - serious
+     - The V2D lines are built from ``vdl_cell``, the vernier's own stage, with
+       the vernier's comparator as load and the same wire estimate. Every starve
+       current comes from 10 uA units of ``bias``. The vernier's slow and fast
+       currents are the two side currents of a replica of the V2D pair
+       (``vdl_bias``) on two filtered ladder taps 50 mV apart.
+     - Project row ``v2d_kd_ratio16`` (``v2d_lin``, within 0.9 to 1.1 at every
+       corner); ``doc/crossed-corners.md``.
+   * - RV-2
+     - ss_cold: the V2D tails ran 27 mV from saturation at +150 mV, so the gain
+       followed the input common mode.
+     - serious
+     - The tail diode is held at the pair's source level by half-size copies of
+       the pair devices.
+     - ``v2d_lin`` prints ``cm_lead_ps`` (lead change for +-30 mV of input common
+       mode); row ``v2d_linearity`` at ss_cold.
+   * - RV-3
+     - The trim search stopped after three codes, a code at the end of the range
+       was not flagged, and the binary trim law stepped by up to 8.7 % a code.
+     - serious
+     - ``meas/trimsearch.py`` iterates on a monotonic law until the target is
+       met within its tolerance and fails when the answer lies past the range;
+       ``v2d_bias`` has a linear law of 31 equal units.
+     - ``tests/test_trimsearch.py`` (answer inside, past either end, both
+       directions, garbled value); project row ``v2d_trim_margin``; ``ramp``
+       prints ``trim_margin``; ``v2d_lin`` prints the gain steps.
+   * - RV-4
+     - The V2D schematic had no wire estimate on its line nodes or mirror gates.
+     - serious
+     - ``cparasitic`` on every line node and mirror gate until the block is
+       drawn.
+     - The ``v2d`` schematic; ``v2d_lin``.
+   * - RV-5
+     - At the ramp's solver setting, slow starved edges were crossed in 137 to
+       245 ps steps and edge leads were 6 codes off; 37 % of the points went to
+       a reset wave; the typical ramp did not finish inside CI.
+     - serious
+     - PRE resets every stage and delay comparator at once; every stage ends in
+       a plain inverter, so its output edge is sharp; the timing logic and the
+       encoder run in one Icarus co-simulation ahead of the kit-cell phase
+       drivers; the solver setting is a parameter of the decks, and a collapsed
+       step fails the run instead of being rerun.
+     - ``make reference`` (``benches/reference.py``); ``cpu_s_per_conversion``
+       in ``ramp_tt``, ``ramp`` and ``bins``; CI time in the README.
+   * - RV-6
+     - PRE reached no cell, and LAUNCH's falling edge reset the lines as a wave.
+     - minor
+     - PRE pins on ``vdl_cell``, ``dcmp``, ``vdl`` and ``v2d``.
+     - ``startup``; every whole-converter run.
+   * - RV-7
+     - Benches stood in for blocks: a grounded NMOS as the subtractor's load, a
+       behavioural source holding the CMFB, retyped bias branches and a copied
+       feedback network.
+     - minor
+     - The feedback network is its own subcircuit (``sub_net``) used by ``sub``
+       and ``opamp_lg``; the real V2D and ``v2d_bias`` load the subtractor; the
+       CMFB runs five real conversions before the ac runs; ``bias`` is
+       instanced in every bench.
+     - ``opamp_lg``, ``sub_settle``, ``cmp_offset``, ``startup``, ``v2d_lin``.
+   * - RV-8
+     - sub_settle took its final value 3.75 ns after the 15 ns point.
+     - minor
+     - The final value is taken at 46.5 ns, just before EN falls.
+     - Row ``sub_settle_slow``.
+   * - RV-9
+     - Sampling-switch stress and DAC switch resistance gated nothing, and only
+       the T8 comparator's offset was measured.
+     - minor
+     - Project rows on both, and the T2 and T14 comparators in the offset run.
+     - Project rows ``bootsw_stress``, ``dac_sel_ron``,
+       ``cmp_offset_t2_sigma``, ``cmp_offset_t14_sigma`` and their budget rows.
+   * - RV-10
+     - ``make convert`` took 37.6 minutes, printed no ideal code and exited 0
+       with codes 2 LSB off.
+     - minor
+     - It installs what it imports, prints each conversion with its ideal code
+       and error, ends with a verdict, and exits 1 when a code is off by more
+       than 1 LSB.
+     - The README's first command.
+   * - RV-11
+     - Only the measurement code was tested; the converter reader's lead sign,
+       bit order and stage nodes were not.
+     - minor
+     - Tests on a small synthetic waveform file.
+     - ``tests/test_converter_reader.py`` with ``tests/cases/``.
+   * - RV-12
+     - Generic cell names, a hand-unrolled vernier, no symbols.
+     - minor
+     - ``vdl`` is now one line a stage (``vdl_stage``, ``vdl_lead``); the cell
+       prefix and symbols come with the integration views.
+     - Open: listed in signoff/pending.
+   * - RV-13
+     - startup's ready_ns was a fixed 440 ns, not a measurement.
+     - minor
+     - The bench finds when the phase sequence, the boost and the subtractor's
+       output common mode (within 2 mV) each settle and stay, from the supply
+       reaching 90 %.
+     - Row ``startup``.
+   * - CP-1
+     - Without the replica pair the rppd spread alone moves the gain ratio past
+       10 % at crossed resistor and temperature corners.
+     - serious
+     - The replica pair in ``vdl_bias`` (see RV-1).
+     - Row ``v2d_kd_ratio16``; ``doc/crossed-corners.md``.
+   * - CP-2
+     - A cascoded tail does not fit at ss_cold under a 0.6 V common mode.
+     - serious
+     - The tail diode is held at the tails' VDS instead (see RV-2).
+     - ``v2d_lin`` ``cm_lead_ps`` and ``err_lsb`` at ss_cold.
+   * - CP-3
+     - 153 whole-converter conversions at 350 to 400 s each cannot fit 240
+       core-minutes.
+     - serious
+     - 90 minutes on 8 cores is the rule; the CPU of a conversion is measured in
+       every whole-converter bench.
+     - ``cpu_s_per_conversion``; CI time in the README.
+   * - CP-4
+     - The accuracy reference skipped ff_hot, where the vernier step is smallest.
+     - minor
+     - ``make reference`` runs at tt, ss_cold and ff_hot.
+     - ``make reference`` (REFERENCE_CORNERS).
+   * - CP-5
+     - With the timing logic co-simulated, the typical power lost its flip-flops
+       and clock load.
+     - minor
+     - ``ramp_tt`` adds the supply power of a transistor-level run of
+       ``adc_timing`` driving the phase drivers.
+     - Row ``power_tt``.
+   * - CP-6
+     - The replica's ladder taps are kicked while the vernier resolves.
+     - minor
+     - Each replica input is RC-filtered (about 100 kohm of rppd and 0.5 pF,
+       50 ns).
+     - ``vdl_bias``; the ramp at ss_cold.

@@ -27,10 +27,11 @@ Xsub VS VCM VOP VON PHE PHS PHR VBN VBP VDD VSS sub
 
 * voltage-to-delay converter and its trimmed tail
 Xtrim IV2D TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 IBT VDD VSS v2d_bias
-Xv2d VOP VON IBT LAUNCH UP DN VDD VSS v2d
+Xv2d VOP VON IBT LAUNCH PRE UP DN VDD VSS v2d
 
-* vernier line and its delay comparators
-Xvdl UP DN VBN VBP FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16 FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27 FT28 FT29 FT30 FT31 FT32 FT33 FT34 FT35 FT36 FT37 FT38 FT39 FT40 FT41 FT42 FT43 FT44 FT45 FT46 FT47 VDD VSS vdl
+* vernier line, its delay comparators and the replica pairs that set its steps
+Xreplica VBP T7 T8 T9 T10 VBNS VBNF VBNL VBNH VDD VSS vdl_bias
+Xvdl UP DN PRE VBNS VBNF VBNL VBNH FT0 FT1 FT2 FT3 FT4 FT5 FT6 FT7 FT8 FT9 FT10 FT11 FT12 FT13 FT14 FT15 FT16 FT17 FT18 FT19 FT20 FT21 FT22 FT23 FT24 FT25 FT26 FT27 FT28 FT29 FT30 FT31 FT32 FT33 FT34 FT35 FT36 FT37 FT38 FT39 FT40 FT41 FT42 FT43 FT44 FT45 FT46 FT47 VDD VSS vdl
 
 * encoder input load on the thermometer lines
 XWCT0 CT0 VSS cparasitic C=10f

@@ -1,5 +1,7 @@
 * sub: residue subtractor at gain 2
-.subckt sub VS VCM OUTP OUTN PHE PHS PHR VB VBP VDD VSS
+
+* feedback network: Cs, Cf, reset switches, plate and wire estimates
+.subckt sub_net VS SUMP SUMN OUTP OUTN PHE VSS
 
 * Cs = two units on each side, Cf = one unit (165 fF); units keep the ratio at 2
 XCSP1 SUMP VS cap_cmim w=10.45u l=10.45u m=1
@@ -25,6 +27,10 @@ XPSN SUMN VSS cparasitic C=15f
 XPOP OUTP VSS cparasitic C=30f
 XPON OUTN VSS cparasitic C=30f
 XPVS VS VSS cparasitic C=10f
+.ends sub_net
+
+.subckt sub VS VCM OUTP OUTN PHE PHS PHR VB VBP VDD VSS
+XNET VS SUMP SUMN OUTP OUTN PHE VSS sub_net
 
 * amplifier and common-mode feedback; Cb is on the outputs during PHS
 XAMP SUMN SUMP OUTP OUTN CMC VB VBP VCM VDD VSS opamp

@@ -7,7 +7,7 @@ E {}
 T {bootsw} -600 -400 0 0 0.5 0.5 {}
 T {W/L 8/0.13: Ron 195 ohm at VIN 1.0 V, ss_cold} 90 -50 0 0 0.2 0.2 {}
 T {VIN onto the bottom plate} 510 -50 0 0 0.2 0.2 {}
-T {bottom plate reset; holds CB at 0 while G first charges} 930 -50 0 0 0.2 0.2 {}
+T {bottom plate reset; holds CB at 0 while G first charges; wider for less undershoot} 930 -50 0 0 0.2 0.2 {}
 T {top plate to VDD; well on CT; wide so CT droops less at turn-on} 1350 -50 0 0 0.2 0.2 {}
 T {top plate onto the gate; well on CT} 90 170 0 0 0.2 0.2 {}
 T {starts M5} 510 170 0 0 0.2 0.2 {}
@@ -15,13 +15,13 @@ T {holds Z at VIN so M5 sees at most VDD} 930 170 0 0 0.2 0.2 {}
 T {M5 off} 1350 170 0 0 0.2 0.2 {}
 T {protects M10 from the boosted gate} 90 390 0 0 0.2 0.2 {}
 T {weaker than M9, so X stays near VDD-Vt while G falls} 510 390 0 0 0.2 0.2 {}
-T {holds X at VDD while on, so M9 sees VIN at most} 930 390 0 0 0.2 0.2 {}
+T {holds X at VDD while on, so M9 sees VIN at most; wider against the kick of G} 930 390 0 0 0.2 0.2 {}
 T {local complement} 1350 390 0 0 0.2 0.2 {}
 T {slow fall: M3 holds CB while G charges} 90 610 0 0 0.2 0.2 {}
 T {180 fF: boost 0.83 VDD keeps G below VIN+1.1 V} 510 610 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M1 l=0.13u w=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 0 0 0 {name=M2 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=M3 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 840 0 0 0 {name=M3 l=0.13u w=5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 0 0 0 {name=M4 l=0.13u w=3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 220 0 0 {name=M5 l=0.13u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 220 0 0 {name=M6 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -29,7 +29,7 @@ C {sg13g2_pr/sg13_lv_nmos.sym} 840 220 0 0 {name=M7 l=0.13u w=0.5u ng=1 m=1 mode
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 220 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 440 0 0 {name=M9 l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 420 440 0 0 {name=M10 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {sg13g2_pr/sg13_lv_pmos.sym} 840 440 0 0 {name=M11 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 840 440 0 0 {name=M11 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1260 440 0 0 {name=M12 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 660 0 0 {name=M13 l=0.5u w=0.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {sg13g2_pr/cap_cmim.sym} 420 660 0 0 {name=C1 model=cap_cmim w=11u l=11u m=1 spiceprefix=X}
@@ -59,7 +59,7 @@ C {lab_pin.sym} -20 220 0 0 {name=l23 lab=Z}
 C {lab_pin.sym} 20 250 0 1 {name=l24 lab=G}
 C {lab_pin.sym} 20 220 0 1 {name=l25 lab=CT}
 C {lab_pin.sym} 440 190 0 1 {name=l26 lab=Z}
-C {lab_pin.sym} 400 220 0 0 {name=l27 lab=PH}
+C {lab_pin.sym} 400 220 0 0 {name=l27 lab=PHI}
 C {lab_pin.sym} 440 250 0 1 {name=l28 lab=CB}
 C {lab_pin.sym} 440 220 0 1 {name=l29 lab=VSS}
 C {lab_pin.sym} 860 190 0 1 {name=l30 lab=Z}
@@ -67,7 +67,7 @@ C {lab_pin.sym} 820 220 0 0 {name=l31 lab=G}
 C {lab_pin.sym} 860 250 0 1 {name=l32 lab=CB}
 C {lab_pin.sym} 860 220 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 1280 190 0 1 {name=l34 lab=VDD}
-C {lab_pin.sym} 1240 220 0 0 {name=l35 lab=PH}
+C {lab_pin.sym} 1240 220 0 0 {name=l35 lab=PHI}
 C {lab_pin.sym} 1280 250 0 1 {name=l36 lab=Z}
 C {lab_pin.sym} 1280 220 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 20 410 0 1 {name=l38 lab=G}
@@ -83,12 +83,30 @@ C {lab_pin.sym} 820 440 0 0 {name=l47 lab=PHB}
 C {lab_pin.sym} 860 470 0 1 {name=l48 lab=X}
 C {lab_pin.sym} 860 440 0 1 {name=l49 lab=VDD}
 C {lab_pin.sym} 1280 410 0 1 {name=l50 lab=VDD}
-C {lab_pin.sym} 1240 440 0 0 {name=l51 lab=PH}
+C {lab_pin.sym} 1240 440 0 0 {name=l51 lab=PHI}
 C {lab_pin.sym} 1280 470 0 1 {name=l52 lab=PHB}
 C {lab_pin.sym} 1280 440 0 1 {name=l53 lab=VDD}
 C {lab_pin.sym} 20 630 0 1 {name=l54 lab=PHB}
-C {lab_pin.sym} -20 660 0 0 {name=l55 lab=PH}
+C {lab_pin.sym} -20 660 0 0 {name=l55 lab=PHI}
 C {lab_pin.sym} 20 690 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 20 660 0 1 {name=l57 lab=VSS}
 C {lab_pin.sym} 420 630 0 0 {name=l58 lab=CT}
 C {lab_pin.sym} 420 690 0 0 {name=l59 lab=CB}
+T {edge filter on PH, about 0.4 ns} 930 610 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 840 660 0 0 {name=RPH w=0.5u l=8u model=rppd body=VSS b=0 m=1 spiceprefix=X}
+C {lab_pin.sym} 840 630 0 0 {name=l60 lab=PH}
+C {lab_pin.sym} 840 690 0 0 {name=l61 lab=PHI}
+C {sg13g2_pr/cap_cmim.sym} 1260 660 0 0 {name=CPH model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 1260 630 0 0 {name=l62 lab=PHI}
+C {lab_pin.sym} 1260 690 0 0 {name=l63 lab=VSS}
+T {Internal nodes sit at a rail while PH switches. At ff_hot the rail is the 1.32 V limit, so the
+Miller kick of each edge is damped by a slower PH and by these loads.} 90 830 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CPB model=cap_cmim w=6u l=6u m=1 spiceprefix=X}
+C {lab_pin.sym} 0 870 0 0 {name=l64 lab=PHB}
+C {lab_pin.sym} 0 930 0 0 {name=l65 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 420 900 0 0 {name=CZ model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 420 870 0 0 {name=l66 lab=Z}
+C {lab_pin.sym} 420 930 0 0 {name=l67 lab=VSS}
+C {sg13g2_pr/cap_cmim.sym} 840 900 0 0 {name=CX model=cap_cmim w=5u l=5u m=1 spiceprefix=X}
+C {lab_pin.sym} 840 870 0 0 {name=l68 lab=X}
+C {lab_pin.sym} 840 930 0 0 {name=l69 lab=VSS}

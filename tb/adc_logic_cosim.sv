@@ -1,29 +1,30 @@
-// adc_encoder_cosim: the encoder's pins for ngspice's d_cosim, in vectors of at most 32 bits
+// adc_logic_cosim: the timing logic and the encoder for ngspice's d_cosim
 
 `timescale 1ns / 1ps
 
-module adc_encoder_cosim (
-    input  wire [3:0]  control,
+module adc_logic_cosim (
+    input  wire [2:0]  control,
     input  wire [6:0]  ct,
     input  wire [23:0] ft_low,
     input  wire [23:0] ft_high,
+    output wire [6:0]  phases,
     output wire [7:0]  d,
     output wire [1:0]  flags
 );
 
-    // Read a pin that has had no event yet as 0. A node that sits still from the start
-    // never reaches the co-simulator, so it would stay unknown.
+    // Read a pin that has had no event yet as 0, because a node that never moves sends
+    // no event to the co-simulator and would stay unknown.
     function automatic logic known(input logic value);
         return value === 1'b1;
     endfunction
 
-    wire [3:0]  control_known;
+    wire [2:0]  control_known;
     wire [6:0]  ct_known;
     wire [47:0] ft_known;
 
     genvar index;
     generate
-        for (index = 0; index < 4; index++) begin : control_bits
+        for (index = 0; index < 3; index++) begin : control_bits
             assign control_known[index] = known(control[index]);
         end
         for (index = 0; index < 7; index++) begin : ct_bits
@@ -35,11 +36,25 @@ module adc_encoder_cosim (
         end
     endgenerate
 
+    // Icarus runs one simulation a process, so both logic blocks share this wrapper.
+    adc_timing timing (
+        .clk    (control_known[0]),
+        .rst_n  (control_known[1]),
+        .mode   (control_known[2]),
+        .phe    (phases[0]),
+        .stb    (phases[1]),
+        .en     (phases[2]),
+        .pre    (phases[3]),
+        .launch (phases[4]),
+        .capc   (phases[5]),
+        .capf   (phases[6])
+    );
+
     adc_encoder encoder (
         .clk   (control_known[0]),
         .rst_n (control_known[1]),
-        .capc  (control_known[2]),
-        .capf  (control_known[3]),
+        .capc  (phases[5]),
+        .capf  (phases[6]),
         .ct    (ct_known),
         .ft    (ft_known),
         .d     (d),

@@ -1,0 +1,47 @@
+"""Tests of the race-window step control (benches/converter.py)."""
+
+import sys
+from pathlib import Path
+
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+
+import converter  # noqa: E402
+
+
+def bursts(frames, solver):
+    sources = {}
+    for line in converter._race_windows(frames, solver):
+        if line.startswith("V"):
+            words = line.replace("(", " ").replace(")", " ").split()
+            sources[words[0]] = [float(word) for word in words[4:10]]
+    return sources
+
+
+def test_no_window_adds_nothing():
+    assert converter._race_windows(3, converter.CI) == []
+
+
+def test_each_window_covers_the_race_and_cancels():
+    sources = bursts(2, converter.WINDOW)
+    assert len(sources) == 8
+    length = converter.RACE[1] - converter.RACE[0]
+    for frame in range(2):
+        for name in ("sine", "cosine"):
+            start = sources[f"Vrace_{name}{frame}a"]
+            stop = sources[f"Vrace_{name}{frame}b"]
+            assert start[3] == pytest.approx(converter.track_start(frame) + converter.RACE[0], abs=1e-15)
+            assert stop[3] - start[3] == pytest.approx(length, abs=1e-15)
+            assert start[1] == -stop[1] == 1
+            # whole periods, so the second source cancels the first
+            periods = start[2] * length
+            assert periods == pytest.approx(round(periods), abs=1e-4)
+
+
+def test_tighter_reltol_slows_the_burst():
+    # The step goes as the cube root of reltol, so the burst slows to hold it.
+    fast = bursts(1, converter.WINDOW)["Vrace_sine0a"][2]
+    slow = bursts(1, converter.WINDOW_TIGHT)["Vrace_sine0a"][2]
+    assert fast / slow == pytest.approx(10 ** (1 / 3), rel=0.05)
+    assert 1.5e9 < fast < 2.5e9

@@ -12,7 +12,29 @@ along 72 vernier stages may not be resolved to the 24 ps of one step. A circuit
 effect (memory in the subtractor or the V2D from one conversion to the next) is
 not ruled out.
 
-Not fixed. A transient at reltol 1e-4 from the converged operating point (two
-passes: the operating point written out, then a transient from it) is the next
-step, at about five times the CPU, which a whole ramp at three corners cannot
-have inside CI's two hours. The ramp rows stay open in signoff/pending.
+The whole-converter runs now take their solver setting as a parameter, and
+`make reference` compares the setting CI uses with a tight one (reltol 1e-4,
+trtol 1, maximum step 20 ps) on the same conversions, run side by side. The
+rule is that every edge lead at the delay comparators agrees within δ/8.
+
+| setting | s of one core a conversion | worst lead error |
+|---|---|---|
+| reference: reltol 1e-4, trtol 1, maximum step 20 ps | 769 | |
+| CI: reltol 1e-3, trtol 1, maximum step 50 ps | 347 | 9.3 ps (0.57 δ) |
+
+Schematic as of 20 December 2026 (parallel PRE reset not yet in), typical
+corner, trim code 16, codes 126 to 128, one run of `benches/reference.py`
+outside signoff with the timing logic co-simulated; δ is 16.3 ps, from the
+slope of the reference's leads. At the CI setting the lead at the first
+comparator reads 6 to 9 ps smaller (the V2D's starved stages), and the error
+then drifts by about 0.25 ps a stage along the line, so the located F of code
+128 reads 8.59 against 8.93. The rule is not met yet.
+
+Runs of one, two and three conversions at the CI setting cost 437 to 449, 728
+to 731 and 1,040 s of one core, so a conversion costs about 295 s and each run
+about 150 s more for its operating point and the lines' first launch.
+
+With the parallel PRE reset and the new V2D and vernier (schematic of
+20 December 2026, 05:00 build), three conversions at the CI setting cost 846 s
+of one core at tt and 763 s at ss_cold, about 282 and 254 s a conversion with
+the start included. The reference run on that circuit is still to be recorded.

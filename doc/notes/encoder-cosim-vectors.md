@@ -6,14 +6,15 @@ whose code is 118, and before that only unknown outputs.
 Causes:
 - A 59-bit input port reached the Verilog with its bits scrambled. Ports of up to
   32 bits arrive intact, so the wrapper now takes the pins as four inputs
-  (control, CT, and FT in two halves of 24) and two outputs.
+  (control, CT, and FT in two halves of 24) and outputs of at most 32 bits.
 - The bits of each port are listed most significant first in the XSPICE
   brackets, and every input port goes in the first bracket, every output port
   in the second.
 - A node that never changes sends no event, so the Verilog saw it as unknown
   for the whole run (a comparator output that stays low, or a reset that starts
   low). The wrapper reads any pin that is not 1 as 0, and the benches start
-  RST_N high for 1 ns so that its fall resets the encoder.
+  RST_N high for the first 0.5 ns so that its fall resets the logic.
 
-Fix: tb/adc_encoder_cosim.sv and the encoder lines of benches/converter.py.
+Fix: the co-simulation wrapper (now tb/adc_logic_cosim.sv, which holds the timing
+logic too) and the logic lines of benches/converter.py.
 A run with fixed CT = 3 ones and FT = 30 ones now reads D = 118.

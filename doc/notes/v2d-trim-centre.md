@@ -10,3 +10,7 @@ Cause: the fixed part of the trimmed tail set the V2D current about 9 % high.
 Fix: the fixed part is now 15.6 uA (W 6.25 um against the 4 um input diode). Kd
 goes roughly as 1/I^2.3, so this centres code 16 at tt; the trim keeps its 31
 units of 0.13 uA.
+
+The tail has since been redesigned for the pair with the replica-set vernier step, and its
+fixed part and units no longer follow these values. The current sizes and the reason for
+them are in the note on the v2d_bias trim range.

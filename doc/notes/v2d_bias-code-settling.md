@@ -12,3 +12,7 @@ gain at code 16 reads 8 % high and the sweep at code 31 (after all five bits tog
 by up to 3 LSB, while the static current stays linear at 0.129 uA a code. The fix still to
 be made is in the cell: steer each unit between IBT and a dump node so that its drain and
 channel charge never change, or cut the unit gate area.
+
+The bench has since moved to one run per code, each from its own operating point, so the
+figures no longer depend on the previous code. The cell still switches its units in series,
+and the kick on the mirror node is described in the note on the trim range.

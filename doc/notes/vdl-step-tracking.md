@@ -20,3 +20,9 @@ one, and that share of the delay grows as the current falls, differently in the 
 (15 uA) and in the vernier. Still open: the cell sizes are unchanged; a fix needs the v2d
 line stages and the vernier stages at the same current density and load, or less capacitance
 per stage so that a lower current still fits the window.
+
+The fix took both routes. The v2d lines are now built from the vernier's own stage (vdl_cell
+with a dcmp as its load and the same wire estimate), and every starve current comes through
+a copy of the v2d pair: the vernier's slow and fast currents are the two sides of a replica
+pair on ladder taps T8 and T9, 50 mV apart. Kd * 6.25 mV / delta at code 16 then read 0.957
+at tt, 1.024 at ss_cold and 0.899 at ff_hot (signoff sim v2d_lin, 2026-12-20).
