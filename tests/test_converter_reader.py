@@ -15,12 +15,14 @@ import make_converter_wave as case  # noqa: E402
 from meas import spiceraw  # noqa: E402
 from meas.transfer import fine_position  # noqa: E402
 
-WAVE = ROOT / "tests" / "cases" / "converter_wave.raw"
+@pytest.fixture(scope="module")
+def wave(tmp_path_factory):
+    return case.write(tmp_path_factory.mktemp("wave") / "converter_wave.raw")
 
 
 @pytest.fixture(scope="module")
-def found():
-    read = converter.conversions(WAVE, [0.6], case.VDD)
+def found(wave):
+    read = converter.conversions(wave, [0.6], case.VDD)
     assert len(read) == 1
     return read[0]
 
@@ -45,9 +47,9 @@ def test_preamp_sign(found):
     assert found.preamp == pytest.approx(case.PREAMP, abs=1e-9)
 
 
-def test_missing_node_fails(tmp_path):
+def test_missing_node_fails(tmp_path, wave):
     # Drop one line node and write the rest back
-    wave = spiceraw.read(WAVE)
+    wave = spiceraw.read(wave)
     del wave["v(xdut.xcore.xvdl.u30)"]
     names = list(wave)
     header = ["Title: cut", "Plotname: Transient Analysis", "Flags: real", f"No. Variables: {len(names)}",

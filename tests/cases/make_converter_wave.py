@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Synthetic converter waveforms for the reader's tests."""
 
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -34,7 +35,8 @@ def rising(times, cross):
     return values
 
 
-def main():
+def write(path):
+    """Write the synthetic run to `path`."""
     start = FIRST_TRACK
     times = np.array([0.0, start + 20e-9, start + 36e-9, start + 44e-9, start + 70e-9])
     vectors = {"time": times}
@@ -69,10 +71,10 @@ def main():
               f"No. Variables: {len(names)}", f"No. Points: {len(times)}", "Variables:"]
     header += [f"\t{index}\t{name}\t{'time' if name == 'time' else 'voltage'}" for index, name in enumerate(names)]
     table = np.column_stack([vectors[name] for name in names]).astype("<f8")
-    path = Path(__file__).with_name("converter_wave.raw")
     path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.tobytes())
-    print(f"wrote {path} ({path.stat().st_size} bytes)")
+    return path
 
 
 if __name__ == "__main__":
-    main()
+    written = write(Path(sys.argv[1]) if len(sys.argv) > 1 else Path("converter_wave.raw"))
+    print(f"wrote {written} ({written.stat().st_size} bytes)")
