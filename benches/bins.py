@@ -8,10 +8,11 @@ import converter as run
 def main():
     setting = run.Setting.from_environment()
     codes = [32 * coarse + 16 for coarse in range(8)]
-    halves = [codes[:4], codes[4:]]
+    # four pieces of two conversions side by side, so the bench ends sooner
+    pieces = [codes[start:start + 2] for start in range(0, len(codes), 2)]
     decks, inputs = [], []
-    for number, half in enumerate(halves):
-        vins = [run.code_centre(half[0] - 1)] * run.WARM_UP + [run.code_centre(code) for code in half]
+    for number, piece in enumerate(pieces):
+        vins = [run.code_centre(piece[0] - 1)] * run.WARM_UP + [run.code_centre(code) for code in piece]
         decks.append(run.converter_deck(setting, f"bins{number}", vins, 16, run.analysis_nodes()))
         inputs.append(vins)
     found = []

@@ -45,7 +45,8 @@ Bboost boost 0 V=v(xsample.g)-v(vin)
 .save v(vdd) v(phs) v(launch) v(cm) v(boost)
 .control
 set num_threads=1
-tran 500p 1100n
+* a 100 ps maximum step: with a free step the run stopped inside the timing logic at tt
+tran 500p 1100n 0 100p
 
 * counted from the supply at 90 %
 let level = v(vdd)[length(v(vdd))-1]

@@ -22,26 +22,21 @@ test or run of this project that covers it.
      - Slow, cold ramp after trim: plain CMOS vernier buffers slow down more than
        the V2D gain falls, beyond the trim range; codes missing, DNL near 7 LSB.
      - serious
-     - The vernier buffers are starved from an untrimmed mirror of IBIAS (VBN,
-       VBP from ``bias``), so the ratio of V2D gain to vernier step goes as
-       1/(R I) and spreads about 12 %.
-     - ``v2d_lin`` prints ``kd_ratio16`` and ``trim_code`` at every corner; rows
-       ``ramp_missing_codes`` and ``ramp_dnl``. Still open: the vernier step
-       spreads more than the V2D gain (``kd_ratio16`` 1.12, 1.22 and 1.92 at tt,
-       ss_cold and ff_hot in ``v2d_lin``, schematic, the sign-off run named in
-       the README), so at ff_hot that bench's own search
-       ends at code 0; the residue-chain search of ``ramp`` finds codes 20, 5
-       and 3.
+     - The vernier is starved from untrimmed units of IBIAS. After the review of
+       the first landing (RV-1) its step comes from a replica of the V2D pair,
+       so the ratio of V2D gain to vernier step no longer depends on R, gm or
+       IBIAS.
+     - Project row ``v2d_kd_ratio16`` and ``trim_code`` in ``v2d_lin`` at every
+       corner; rows ``ramp_missing_codes`` and ``ramp_dnl``.
    * - DR-2
      - A binary current trim gives 3.3 % a code at code 0, so a 5-bit trim can't
        hold both the range and the step.
      - serious
-     - Range about +-20 %, at most 1.5 % a code, with a non-binary law in
-       ``v2d_bias``.
-     - ``v2d_lin`` prints ``gain_step_pct_0``, ``_16`` and ``_31``; row
-       ``ramp_dnl``. Still open: a binary law was built, with steps of 2.3, 4.1
-       and 1.3 % at codes 0, 16 and 31 (tt, schematic, the same run), and switching a unit kicks the
-       IBIAS mirror for tens of ns.
+     - Range about +-20 %, at most 1.5 % a code: ``v2d_bias`` adds 31 equal
+       units to a fixed part, a linear law in current.
+     - ``v2d_lin`` prints ``gain_step_pct_0``, ``_16``, ``_31`` and ``_max``;
+       row ``ramp_dnl``. Still open: switching a unit kicks the mirror node
+       (``doc/notes/v2d_bias-code-settling.md``).
    * - DR-3
      - Subtractor settling at ss_cold with a 3.4 to 4 kohm ladder tap and a
        minimum-length transmission gate: 3 to 4 mV left at 15 ns.
@@ -74,18 +69,20 @@ test or run of this project that covers it.
      - 39 conversions at 25 to 200 s each of one core exceed a run's 30-minute
        limit at ss_cold.
      - serious
-     - The CPU of a conversion is measured and recorded; the ramp runs in four
-       pieces side by side, each after one warm-up conversion, with ``minutes``
-       set on the whole-converter benches.
+     - The CPU of a conversion is measured and printed by every whole-converter
+       bench; the ramp runs in eight pieces side by side, each after one
+       warm-up conversion, with ``minutes`` set on the whole-converter benches.
+       The ramp after trim at every corner does not fit CI's 90 minutes and
+       runs outside it (``make ramp-corners``).
      - The CPU record in the README (Simulation time); CI log.
    * - DR-7
      - At ss_cold and the low-current trim end the vernier edges are still in
        flight at the old 46.9 ns capture and are erased by a reset at 50 ns.
      - serious
-     - LAUNCH falls at 25.0 ns, and its falling edge clears both lines and
-       precharges every delay comparator before the launch at 37.5 ns; FT is
-       captured 18.75 ns after launch (56.25 ns, in the next conversion); D is
-       valid 56.25 ns after the start of its track.
+     - PRE, from 25.0 to 34.4 ns, clears every stage of both lines and every
+       delay comparator at once before the launch at 37.5 ns; FT is captured
+       18.75 ns after launch (56.25 ns, in the next conversion); D is valid
+       56.25 ns after the start of its track.
      - ``ramp`` at ss_cold; the timing logic's phases in ``startup``.
    * - DR-8
      - V2D current swing of +-25 % leaves 0.63 LSB of 1/I curvature.
@@ -109,8 +106,8 @@ test or run of this project that covers it.
      - Lead stages without comparator load make T0 differ from 24 steps.
      - minor
      - Dummy comparator input loads on the 24 lead stages.
-     - ``v2d_lin`` prints ``f_zero`` (24 expected) at every corner. Still open:
-       25 at ff_hot (schematic, the same run), where the half step between lead stages and comparator stages does not track.
+     - ``v2d_lin`` prints ``f_zero`` (24 expected) and ``t0_delta`` at every
+       corner.
    * - DR-12
      - 40 MS/s from a halved 20 MS/s schedule fits nothing.
      - minor
@@ -120,12 +117,14 @@ test or run of this project that covers it.
    * - DR-13
      - The correction budget at the 7 mV sigma row adds up to 31 mV.
      - minor
-     - Comparator sigma target 5 mV, systematic at most 4 mV. The op-amp's
-       offset is not stored: its unity-gain reset rang, and the reset became a
-       divider (see the notes), so the residue path's offset budget is still
-       open.
-     - Row ``cmp_offset_sigma``; project row ``cmp_offset_budget`` (mean +- 3
-       sigma within 19 mV at every corner).
+     - Comparator sigma target 5 mV, systematic at most 4 mV; Cc of 200 fF
+       keeps the preamp's offset from being divided by a small attenuation
+       (``doc/notes/cmp-offset-attenuation.md``). The op-amp's offset is not
+       stored: its unity-gain reset rang, and the reset became a divider, so
+       the residue path's offset budget is still open.
+     - Row ``cmp_offset_sigma``; project rows ``cmp_offset_budget`` (mean +- 3
+       sigma within 19 mV at every corner), the same two for T2 and T14, and
+       ``sub_zero_offset``.
    * - DR-14
      - Vernier wander of 0.6 ps a stage gives 0.23 LSB over 32 stages.
      - minor

@@ -23,3 +23,8 @@ doubled) was tried on the line deck alone. The lead stage came out at 2.78 delta
 the difference. The lead stays at I +- 3 dI from equal devices. Still open: T0 needs about
 24.5 delta for F = 24 at zero, which wants either a lead stage whose delay step scales with
 its current step, or one more lead stage.
+
+A ninth lead stage was added. At tt T0 came out at 23.7 delta and F at zero at 23
+(signoff sim v2d_lin, tt, 2026-12-20), and the coarse-bin centres of the whole converter read
+F of 22 to 24 (sign-off run of 2026-12-20, bins). The lead still falls short of 24 delta at
+tt, and the other corners have not been measured with nine stages.

@@ -19,3 +19,10 @@ and the next switch turns on at once. The step is about 6.5 % of a 150 ps stage 
 lead is cut from 24 stages to 8, starved three vernier steps apart, so the V2D, the lead
 and 48 comparator stages fit in the window. The step is therefore about 10 ps at tt
 rather than 15 ps.
+
+Note that this cell starves only the falling edge of each path (an N-block) and restores the
+edge with a plain inverter, so the V2D lines built from it are N-blocks with plain inverters
+between them, not the interleaved N-blocks and P-blocks of the specification. The P-block
+(a PMOS-starved inverter fed from the PMOS side of the same mirrors) still has to come back as
+the second half of the stage, with a sharp edge after each starved inverter. It is listed as
+open in signoff/pending.
