@@ -25,7 +25,7 @@ rule is that every edge lead at the delay comparators agrees within δ/8.
 Schematic as of 20 December 2026 (parallel PRE reset not yet in), typical
 corner, trim code 16, codes 126 to 128, one run of `benches/reference.py`
 outside signoff with the timing logic co-simulated; δ is 16.3 ps, from the
-slope of the reference's leads. At the CI setting the lead at the first
+slope of the reference's leads. At the CI setting the edge lead at the first
 comparator reads 6 to 9 ps smaller (the V2D's starved stages), and the error
 then drifts by about 0.25 ps a stage along the line, so the located F of code
 128 reads 8.59 against 8.93. The rule is not met yet.

@@ -1,6 +1,6 @@
 # dcmp: the comparator favoured the UP edge
 
-With the parallel PRE reset in place, F at zero input read 25 at ss_cold although the lead
+With the parallel PRE reset in place, F at zero input read 25 at ss_cold although the edge lead
 crossed zero between comparators 23 and 24 (schematic, stand-alone run of the v2d_lin line
 deck, 2026-12-20). Comparator 24 still reported UP first with DN ahead by 5.2 ps, and only
 comparator 25, with DN ahead by 16.8 ps, reported DN.

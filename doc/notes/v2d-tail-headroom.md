@@ -1,6 +1,6 @@
 # v2d: the low-current tail left saturation at ss_cold
 
-At ss_cold, v2d_lin read err_lsb 0.78 at the trim code and moved the lead by 24 ps for
+At ss_cold, v2d_lin read err_lsb 0.78 at the trim code and moved the edge lead by 24 ps for
 ±30 mV of input common mode, against 6 ps at tt (signoff sim, 2026-12-20). A single-block
 operating point of the v2d at ss_cold and code 16 showed the cause. With the pair at W/L 8/1
 and the tails at 4/2, the tail of the low-current side sat at VDS 0.149 V against a VDsat of
@@ -23,7 +23,7 @@ then leave saturation and the diode's drain sits about 170 mV below the tails' s
 tails have ample headroom at that corner, so only their output conductance is left, and the
 vernier's replica pair in vdl_bias uses the same sizes so that the replica tracks it.
 
-With the final sizes (and the 80 kohm resistor) the lead moved by 7.1 ps at ss_cold and
+With the final sizes (and the 80 kohm resistor) the edge lead moved by 7.1 ps at ss_cold and
 7.6 ps at tt for ±30 mV of input common mode, against 24.2 ps and 5.9 ps before. At ff_hot it
 moved by 16.2 ps against 4.0 ps before (signoff sim v2d_lin, 2026-12-20): there the tail
 reference sits far below the tails' VDS, so the tails' output conductance follows the common

@@ -16,8 +16,8 @@ which does not depend on the current.
 Each path is now one NMOS-starved inverter (starve device at the rail, a narrow switch above
 it, a narrow precharge device) and a plain inverter, so every stage output has a sharp edge
 and the next switch turns on at once. The step is about 6.5 % of a 150 ps stage at tt. The
-lead is cut from 24 stages to 8, starved three vernier steps apart, so the V2D, the lead
-and 48 comparator stages fit in the window. The step is therefore about 10 ps at tt
+lead section is cut from 24 stages to 8 (now 9), starved three vernier steps apart, so the
+V2D, nine lead stages and 48 comparator stages fit in the window. The step is therefore about 10 ps at tt
 rather than 15 ps.
 
 Note that this cell starves only the falling edge of each path (an N-block) and restores the
