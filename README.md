@@ -61,7 +61,7 @@ build/signoff/adc/spec/. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
 | Subtractor output at zero residue (project row) | within 3 mV | 0.12 to 2.97 mV | met |
 | Op-amp phase margin, amplify loop (opamp_lg) | at least 55 deg | 58.4 to 62.7 deg | met |
 | Op-amp common-mode loop phase margin (opamp_lg) | at least 55 deg | 59.5 to 60.2 deg | met |
-| Start-up (startup) | at most 1000 ns | see below | see below |
+| Start-up: phases running, switch boosted, subtractor common mode within 2 mV (startup) | at most 1000 ns | 301, 351, 401 ns at tt, ss_cold, ff_hot (`signoff sim` after the run, which stopped at tt before the step cap) | met |
 | V2D delay difference from its best-fit line, in vernier steps (v2d_lin) | at most 0.5 LSB | 0.54 to 0.60 LSB | missed |
 | V2D gain against the vernier step at code 16 (project row) | 0.9 to 1.1 | 0.906 to 1.062 | met |
 | Trim margin (project row) | at least 1 code | -1 at tt (no code within 0.75 %), 10 and 8 at ss_cold and ff_hot | missed |
