@@ -7,7 +7,7 @@ BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl setup test convert reference ramp ramp-corners signoff clean
+.PHONY: all netlists rtl setup test convert reference ramp ramp-corners signoff extract clean
 
 all: netlists rtl
 
@@ -47,28 +47,48 @@ test: setup all
 	python3 -m pytest -q tests
 
 # a few conversions through the transistor converter at the typical corner, codes printed
-convert: setup all
+convert: setup all extract
 	MIYO_STANDALONE=1 MIYO_RUN=$(abspath $(BUILD))/convert python3 benches/ramp.py --trim 16 --codes 127 128 --chunks 2 --check
 
 # the CI solver setting against a tight reference, at each corner (not part of CI)
 REFERENCE_CORNERS ?= tt ss_cold ff_hot
-reference: setup all
+reference: setup all extract
 	for corner in $(REFERENCE_CORNERS); do \
 	    MIYO_STANDALONE=1 MIYO_CORNER=$$corner MIYO_RUN=$(abspath $(BUILD))/reference/$$corner \
 	        python3 benches/reference.py || exit 1; \
 	done
 
 # the whole typical ramp outside signoff
-ramp: all
+ramp: all extract
 	MIYO_STANDALONE=1 python3 benches/ramp.py --trim 16
 
 # the ramp after trim at every corner, too long for CI
 RAMP_CORNERS ?= tt ss_cold ff_hot
-ramp-corners: all
+ramp-corners: all layout
 	for corner in $(RAMP_CORNERS); do \
 	    signoff sim benches/long/long.toml ramp --corner $$corner --out $(BUILD)/long/$$corner || exit 1; \
 	done
 
-signoff: all
+signoff: all layout
 	signoff run signoff/adc.toml
 	signoff run signoff/v2d.toml
+
+# the V2D layout, drawn by a Magic script from the schematic's sizes
+PYTHON_EXE ?= python3
+MAGICRC    := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+
+.PHONY: layout
+layout: $(BUILD)/layout/v2d.gds
+
+$(BUILD)/layout/v2d.gds: layout/v2d.tcl layout/rowcell.tcl layout/stage.tcl layout/extblock.py \
+        $(BUILD)/xschem/v2d.spice $(BUILD)/xschem/vdl_cell.spice $(BUILD)/xschem/dcmp.spice
+	rm -rf $(BUILD)/layout
+	mkdir -p $(BUILD)/layout
+	cd $(BUILD)/layout && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath layout/v2d.tcl) </dev/null >magic.log 2>&1 \
+	    || { tail -20 magic.log; exit 1; }
+	@grep '^layout:' $(BUILD)/layout/magic.log
+	$(PYTHON_EXE) layout/extblock.py $@
+
+# the drawn V2D's extracted netlist, for runs outside signoff
+extract: layout
+	signoff extract signoff/v2d.toml v2d

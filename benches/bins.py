@@ -16,7 +16,7 @@ def main():
         decks.append(run.converter_deck(setting, f"bins{number}", vins, 16, run.analysis_nodes()))
         inputs.append(vins)
     found = []
-    for raw, vins in zip(run.run_all(setting, decks, 55), inputs):
+    for raw, vins in zip(run.run_all(setting, decks, 70), inputs):
         found += run.conversions(raw, vins, setting.vdd, run.WARM_UP)
     cpu = sum(run.CPU_SECONDS[deck.name] for deck in decks)
     print(f"cpu_s_per_conversion = {cpu / sum(len(vins) for vins in inputs):.1f}")

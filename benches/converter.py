@@ -36,6 +36,8 @@ STANDALONE_CORNERS = {"tt": ("tt", "typ", "tt", 27, 1.2), "ss_cold": ("ss", "wcs
                       "ff_hot": ("ff", "bcs", "ff", 105, 1.32)}
 # CPU seconds of each finished simulation, by deck name
 CPU_SECONDS = {}
+# cells simulated from their extracted layout
+DRAWN = ["v2d"]
 
 
 def say(text):
@@ -54,16 +56,14 @@ class Solver:
     window: float = None
 
 
-# The setting of the whole-converter benches in CI, and the tight one that `make reference` compares it with
-CI = Solver("ci", 1e-3, 1, 50e-12)
-REFERENCE = Solver("reference", 1e-4, 1, 20e-12)
-# A free step with the step held inside the race windows. At tt neither met δ/8: reltol 1e-3 misplaced
-# leads by about a δ whatever the step, and 1e-4 cost 8 % less than the reference.
-WINDOW = Solver("window", 1e-3, 1, None, 20e-12)
-WINDOW_TIGHT = Solver("window_tight", 1e-4, 1, None, 20e-12)
+# The setting of the whole-converter benches in CI, and the tight one that `make reference` compares it with.
+# Both hold a small step in the race windows, because at a 20 or 50 ps step the V2D's starved stages read
+# its delay gain about 4 % low, and the gain converges below 10 ps.
+CI = Solver("ci", 1e-3, 1, 50e-12, 10e-12)
+REFERENCE = Solver("reference", 1e-4, 1, 20e-12, 5e-12)
 # The residue chain stopped with a collapsed step at reltol 1e-3, so it keeps 1e-4. Its located F
 # scattered by a code between repeats at trtol 7 with a free step, against the trim's 0.25 code.
-CHAIN = Solver("chain", 1e-4, 1, 50e-12)
+CHAIN = Solver("chain", 1e-4, 1, 50e-12, 10e-12)
 
 
 @dataclass
@@ -102,8 +102,15 @@ class Setting:
             f".lib {models}/cornerRES.lib res_{passive}", f".lib {models}/cornerCAP.lib cap_{passive}",
             f".lib {models}/cornerHBT.lib hbt_{passive}", f".lib {models}/cornerDIO.lib dio_{diode}",
             ".option reltol=1e-4 method=gear rshunt=1e12", f".temp {temperature}", f".param vdd={vdd}"]) + "\n")
+        # Take each drawn cell's extraction in place of its schematic, as the sign-off configuration does
+        cells = {path.stem: path for path in sorted((ROOT / "build" / "xschem").glob("*.spice"))}
+        for cell in DRAWN:
+            extracted = ROOT / "build" / "extracted" / f"{cell}.spice"
+            if not extracted.exists():
+                sys.exit(f"converter: {extracted} is missing; run `make extract` first")
+            cells[cell] = extracted
         netlist = folder / "cells.spice"
-        netlist.write_text("".join(path.read_text() for path in sorted((ROOT / "build" / "xschem").glob("*.spice"))))
+        netlist.write_text("".join(path.read_text() for path in cells.values()))
         init = Path(os.path.expandvars("$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit"))
         (folder / ".spiceinit").write_text(init.read_text())
         os.environ["PDK"] = "ihp-sg13g2"
@@ -432,6 +439,7 @@ def chain_deck(setting, name, vin, coarse_codes, trim, solver=CHAIN):
              f".include {ROOT}/spice/sub.spice", f".include {ROOT}/spice/vdl.spice"]
     lines += _options(setting, "xsub.", ["vop", "von"], solver)
     lines += _sources(setting.vdd, [vin] * frames, trim)
+    lines += _race_windows(frames, solver)
     lines += ["* phases as the timing logic makes them (ns into each conversion)"]
     for phase, rise, fall in (("phe", 0.0, 9.375), ("phs", 0.4, 9.8), ("phr", 10.2, 50.0), ("en", 18.75, 46.875),
                               ("pre", 25.0, 34.375), ("launch", 37.5, 50.0)):

@@ -48,7 +48,7 @@ def solver_option(text):
     return run.Solver(name, reltol, trtol, step or None, window or None)
 
 
-NAMED = {solver.name: solver for solver in (run.CI, run.WINDOW, run.WINDOW_TIGHT)}
+NAMED = {solver.name: solver for solver in (run.CI,)}
 
 
 def main():

@@ -30,6 +30,10 @@ LONG = {"pre": (1.0, 10.4), "launch": 13.5, "period": 29.5}
 TOLERANCE = 0.0075
 # PRE is high at the operating point and until the first frame (ns)
 POWER_UP = 2.0
+# Largest time steps. The gain search resolves 0.75 % of about 140 ps, and a step of 20 ps read the
+# V2D's gain about 4 % low; the line's zero-input count sits near a code boundary.
+V2D_STEP = 5e-12
+LINE_STEP = 10e-12
 
 
 def log(text):
@@ -90,7 +94,7 @@ def fixture(frame, vd, cm, codes):
     return lines, starts
 
 
-def control(stop, measures, step=20e-12):
+def control(stop, measures, step):
     # The operating point of 64 stages of latches converges at ss_cold only with PRE high,
     # a 1 Gohm shunt on every node and KLU.
     return [".options rshunt=1e9", ".control", "set num_threads=1", "option klu",
@@ -130,7 +134,7 @@ def v2d_deck(name, vd, cm, codes, measured):
     for k in measured:
         after = starts[k] + SHORT["launch"] - 0.2
         measures += [crossing("UP", f"up{k}", after), crossing("DN", f"dn{k}", after)]
-    values = run(name, lines + control(starts[-1] + SHORT["period"], measures, 50e-12), [f"up{k}" for k in measured])
+    values = run(name, lines + control(starts[-1] + SHORT["period"], measures, V2D_STEP), [f"up{k}" for k in measured])
     missing = [k for k in measured if f"dn{k}" not in values]
     if missing:
         fail(f"{name}: no DN edge in frame {missing[0]}")
@@ -194,13 +198,13 @@ def line_deck(name):
                  crossing(f"xvdl.d{last}", "dlast", second)]
     expected = ["launch0", "up0", "dn0", "launch1", "ulast", "dlast"]
     expected += [f"{p}{j}" for j in range(1, last + 1) for p in "ud"] + [f"ft{k}" for k in range(STAGES)]
-    values = run(name, lines + control(starts[-1] + LONG["period"], measures), expected)
+    values = run(name, lines + control(starts[-1] + LONG["period"], measures, LINE_STEP), expected)
 
     index = np.arange(0, last + 1)
     lead = np.array([values["dn0"] - values["up0"]] + [values[f"d{j}"] - values[f"u{j}"] for j in index[1:]]) * 1e12
     vernier = index >= LEAD + 2
     delta = -np.polyfit(index[vernier], lead[vernier], 1)[0]
-    lead_step = np.polyfit(index[:LEAD + 1], lead[:LEAD + 1], 1)[0]
+    lead_step = np.polyfit(index[:LEAD], lead[:LEAD], 1)[0]
     f_zero = sum(1 for k in range(STAGES) if values[f"ft{k}"] > VDD / 2)
     # the converter launches at 37.5 ns, and both edges must reach the last stage well before FT is captured at 53.1 ns
     resolved = 37.5 + (max(values["ulast"], values["dlast"]) - values["launch1"]) * 1e9

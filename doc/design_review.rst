@@ -105,7 +105,8 @@ test or run of this project that covers it.
    * - DR-11
      - Lead stages without comparator load make T0 differ from 24 steps.
      - minor
-     - Dummy comparator input loads on the 24 lead stages.
+     - Dummy comparator input loads on every lead stage (nine stages starved
+       three vernier steps apart).
      - ``v2d_lin`` prints ``f_zero`` (24 expected) and ``t0_delta`` at every
        corner.
    * - DR-12
@@ -129,7 +130,12 @@ test or run of this project that covers it.
      - Vernier wander of 0.6 ps a stage gives 0.23 LSB over 32 stages.
      - minor
      - sigma(delta) at most 0.5 ps a stage.
-     - Not built yet: the vernier mismatch run is listed in signoff/pending.
+     - Project rows ``vdl_step_sigma``, ``vdl_step_local_sigma`` and
+       ``vdl_step_mean`` (``vdl_mismatch``), ``dcmp_offset_sigma`` and
+       ``dcmp_offset_budget`` (``dcmp_offset``), ``v2d_offset_sigma`` and
+       ``v2d_offset_budget`` (``v2d_offset``), 30 fixed-seed samples at every
+       corner (``doc/mismatch.md``). Every sigma row is missed by a factor of 2
+       to 40 and listed in signoff/pending.
    * - R2-1
      - The encoder found its capture points with a counter of its own, so a reset
        released near a CLK edge, an upset, or MODE = 1 left it out of step.
@@ -211,9 +217,11 @@ the sign-off run behind each row.
    * - RV-4
      - The V2D schematic had no wire estimate on its line nodes or mirror gates.
      - serious
-     - ``cparasitic`` on every line node and mirror gate until the block is
-       drawn.
-     - The ``v2d`` schematic; ``v2d_lin``.
+     - The V2D is drawn (``layout/``), and every bench simulates its
+       extraction. The vernier's wire estimates are the extracted values of the
+       same stage in the drawn V2D.
+     - ``signoff/v2d.toml`` (DRC, LVS, extraction, ``v2d_linearity_extracted``);
+       ``v2d_lin``.
    * - RV-5
      - At the ramp's solver setting, slow starved edges were crossed in 137 to
        245 ps steps and edge leads were 6 codes off; 37 % of the points went to
@@ -301,8 +309,11 @@ the sign-off run behind each row.
    * - CP-4
      - The accuracy reference skipped ff_hot, where the vernier step is smallest.
      - minor
-     - ``make reference`` runs at tt, ss_cold and ff_hot.
-     - ``make reference`` (REFERENCE_CORNERS).
+     - ``make reference`` runs at tt, ss_cold and ff_hot. The reference holds a
+       5 ps step in the race windows, and the CI setting 10 ps, because a 20 ps
+       step reads the V2D's gain about 4 % low.
+     - ``make reference`` (REFERENCE_CORNERS);
+       ``doc/notes/converter-timing-accuracy.md``.
    * - CP-5
      - With the timing logic co-simulated, the typical power lost its flip-flops
        and clock load.

@@ -4,8 +4,15 @@
 .subckt vdl_stage AI BI AO BO PRE VBNA VBNB Q VDD VSS
 Xcell AI BI AO BO PRE VBNA VBNB VDD VSS vdl_cell
 Xcmp AO BO PRE Q VDD VSS dcmp
-XWA AO VSS cparasitic C=1f
-XWB BO VSS cparasitic C=1f
+
+* wire estimates, the extracted values of the same stage drawn in the V2D (stage 3 of
+* layout/v2d.tcl): 2.14 fF on each output, 0.69 fF on each starved node
+XWA AO VSS cparasitic C=2.14f
+XWB BO VSS cparasitic C=2.14f
+* ngspice names the cell's inner nets xcell.ax and xcell.bx here, so the estimates stay out
+* of the cell, whose drawn copy in the V2D carries extracted ones
+XWAX xcell.ax VSS cparasitic C=0.69f
+XWBX xcell.bx VSS cparasitic C=0.69f
 .ends vdl_stage
 
 * lead stage: the same, its comparator a dummy load

@@ -19,12 +19,20 @@ def bursts(frames, solver):
     return sources
 
 
+LOOSE = converter.Solver("loose", 1e-3, 1, None, 20e-12)
+TIGHT = converter.Solver("tight", 1e-4, 1, None, 20e-12)
+
+
 def test_no_window_adds_nothing():
-    assert converter._race_windows(3, converter.CI) == []
+    assert converter._race_windows(3, converter.Solver("free", 1e-3, 1, 50e-12)) == []
+
+
+def test_ci_and_reference_hold_a_step():
+    assert converter.CI.window and converter.REFERENCE.window < converter.CI.window
 
 
 def test_each_window_covers_the_race_and_cancels():
-    sources = bursts(2, converter.WINDOW)
+    sources = bursts(2, LOOSE)
     assert len(sources) == 8
     length = converter.RACE[1] - converter.RACE[0]
     for frame in range(2):
@@ -41,7 +49,7 @@ def test_each_window_covers_the_race_and_cancels():
 
 def test_tighter_reltol_slows_the_burst():
     # The step goes as the cube root of reltol, so the burst slows to hold it.
-    fast = bursts(1, converter.WINDOW)["Vrace_sine0a"][2]
-    slow = bursts(1, converter.WINDOW_TIGHT)["Vrace_sine0a"][2]
+    fast = bursts(1, LOOSE)["Vrace_sine0a"][2]
+    slow = bursts(1, TIGHT)["Vrace_sine0a"][2]
     assert fast / slow == pytest.approx(10 ** (1 / 3), rel=0.05)
     assert 1.5e9 < fast < 2.5e9

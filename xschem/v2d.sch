@@ -78,14 +78,6 @@ C {lab_pin.sym} 1660 260 0 0 {name=l39 lab=NU}
 C {lab_pin.sym} 1700 290 0 1 {name=l40 lab=VSS}
 C {lab_pin.sym} 1700 260 0 1 {name=l41 lab=VSS}
 T {W/L 0.4/0.5: starve bias diode, the cell's starve at 2.5 x} 1720 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 260 0 0 {name=CWLP model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 2100 230 0 0 {name=l42 lab=LP}
-C {lab_pin.sym} 2100 290 0 0 {name=l43 lab=VSS}
-T {wire estimate} 2120 305 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 520 0 0 {name=CWBP model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 0 490 0 0 {name=l44 lab=NU}
-C {lab_pin.sym} 0 550 0 0 {name=l45 lab=VSS}
-T {wire estimate along the line} 20 565 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 520 0 0 {name=MLN l=0.5u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 550 0 1 {name=l46 lab=LN}
 C {lab_pin.sym} 400 520 0 0 {name=l47 lab=LN}
@@ -104,14 +96,6 @@ C {lab_pin.sym} 1240 520 0 0 {name=l55 lab=ND}
 C {lab_pin.sym} 1280 550 0 1 {name=l56 lab=VSS}
 C {lab_pin.sym} 1280 520 0 1 {name=l57 lab=VSS}
 T {W/L 0.4/0.5: starve bias diode, the cell's starve at 2.5 x} 1300 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 520 0 0 {name=CWLN model=cparasitic C=2f spiceprefix=X}
-C {lab_pin.sym} 1680 490 0 0 {name=l58 lab=LN}
-C {lab_pin.sym} 1680 550 0 0 {name=l59 lab=VSS}
-T {wire estimate} 1700 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 520 0 0 {name=CWBN model=cparasitic C=5f spiceprefix=X}
-C {lab_pin.sym} 2100 490 0 0 {name=l60 lab=ND}
-C {lab_pin.sym} 2100 550 0 0 {name=l61 lab=VSS}
-T {wire estimate along the line} 2120 565 0 0 0.2 0.2 {}
 C {xschem/vdl_cell.sym} 0 780 0 0 {name=XL0}
 C {lab_pin.sym} -60 700 0 0 {name=l62 lab=LAUNCH}
 C {lab_pin.sym} -60 720 0 0 {name=l63 lab=LAUNCH}
@@ -131,14 +115,6 @@ C {lab_pin.sym} 360 760 0 0 {name=l74 lab=q0}
 C {lab_pin.sym} 360 780 0 0 {name=l75 lab=VDD}
 C {lab_pin.sym} 360 800 0 0 {name=l76 lab=VSS}
 T {the vernier's comparator as its load} 420 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 780 0 0 {name=CWU0 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 840 750 0 0 {name=l77 lab=u1}
-C {lab_pin.sym} 840 810 0 0 {name=l78 lab=VSS}
-T {wire estimate} 860 825 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 780 0 0 {name=CWD0 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1260 750 0 0 {name=l79 lab=d1}
-C {lab_pin.sym} 1260 810 0 0 {name=l80 lab=VSS}
-T {wire estimate} 1280 825 0 0 0.2 0.2 {}
 C {xschem/vdl_cell.sym} 1680 780 0 0 {name=XL1}
 C {lab_pin.sym} 1620 700 0 0 {name=l81 lab=d1}
 C {lab_pin.sym} 1620 720 0 0 {name=l82 lab=u1}
@@ -158,14 +134,6 @@ C {lab_pin.sym} 2040 760 0 0 {name=l93 lab=q1}
 C {lab_pin.sym} 2040 780 0 0 {name=l94 lab=VDD}
 C {lab_pin.sym} 2040 800 0 0 {name=l95 lab=VSS}
 T {the vernier's comparator as its load} 2100 920 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1040 0 0 {name=CWU1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 1010 0 0 {name=l96 lab=u2}
-C {lab_pin.sym} 0 1070 0 0 {name=l97 lab=VSS}
-T {wire estimate} 20 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1040 0 0 {name=CWD1 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 420 1010 0 0 {name=l98 lab=d2}
-C {lab_pin.sym} 420 1070 0 0 {name=l99 lab=VSS}
-T {wire estimate} 440 1085 0 0 0.2 0.2 {}
 C {xschem/vdl_cell.sym} 840 1040 0 0 {name=XL2}
 C {lab_pin.sym} 780 960 0 0 {name=l100 lab=d2}
 C {lab_pin.sym} 780 980 0 0 {name=l101 lab=u2}
@@ -185,14 +153,6 @@ C {lab_pin.sym} 1200 1020 0 0 {name=l112 lab=q2}
 C {lab_pin.sym} 1200 1040 0 0 {name=l113 lab=VDD}
 C {lab_pin.sym} 1200 1060 0 0 {name=l114 lab=VSS}
 T {the vernier's comparator as its load} 1260 1180 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1040 0 0 {name=CWU2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1680 1010 0 0 {name=l115 lab=u3}
-C {lab_pin.sym} 1680 1070 0 0 {name=l116 lab=VSS}
-T {wire estimate} 1700 1085 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1040 0 0 {name=CWD2 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 1010 0 0 {name=l117 lab=d3}
-C {lab_pin.sym} 2100 1070 0 0 {name=l118 lab=VSS}
-T {wire estimate} 2120 1085 0 0 0.2 0.2 {}
 C {xschem/vdl_cell.sym} 0 1300 0 0 {name=XL3}
 C {lab_pin.sym} -60 1220 0 0 {name=l119 lab=d3}
 C {lab_pin.sym} -60 1240 0 0 {name=l120 lab=u3}
@@ -212,14 +172,6 @@ C {lab_pin.sym} 360 1280 0 0 {name=l131 lab=q3}
 C {lab_pin.sym} 360 1300 0 0 {name=l132 lab=VDD}
 C {lab_pin.sym} 360 1320 0 0 {name=l133 lab=VSS}
 T {the vernier's comparator as its load} 420 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1300 0 0 {name=CWU3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 840 1270 0 0 {name=l134 lab=u4}
-C {lab_pin.sym} 840 1330 0 0 {name=l135 lab=VSS}
-T {wire estimate} 860 1345 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1300 0 0 {name=CWD3 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1260 1270 0 0 {name=l136 lab=d4}
-C {lab_pin.sym} 1260 1330 0 0 {name=l137 lab=VSS}
-T {wire estimate} 1280 1345 0 0 0.2 0.2 {}
 C {xschem/vdl_cell.sym} 1680 1300 0 0 {name=XL4}
 C {lab_pin.sym} 1620 1220 0 0 {name=l138 lab=d4}
 C {lab_pin.sym} 1620 1240 0 0 {name=l139 lab=u4}
@@ -239,14 +191,6 @@ C {lab_pin.sym} 2040 1280 0 0 {name=l150 lab=q4}
 C {lab_pin.sym} 2040 1300 0 0 {name=l151 lab=VDD}
 C {lab_pin.sym} 2040 1320 0 0 {name=l152 lab=VSS}
 T {the vernier's comparator as its load} 2100 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 1560 0 0 {name=CWU4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 1530 0 0 {name=l153 lab=u5}
-C {lab_pin.sym} 0 1590 0 0 {name=l154 lab=VSS}
-T {wire estimate} 20 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 1560 0 0 {name=CWD4 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 420 1530 0 0 {name=l155 lab=d5}
-C {lab_pin.sym} 420 1590 0 0 {name=l156 lab=VSS}
-T {wire estimate} 440 1605 0 0 0.2 0.2 {}
 C {xschem/vdl_cell.sym} 840 1560 0 0 {name=XL5}
 C {lab_pin.sym} 780 1480 0 0 {name=l157 lab=d5}
 C {lab_pin.sym} 780 1500 0 0 {name=l158 lab=u5}
@@ -266,14 +210,6 @@ C {lab_pin.sym} 1200 1540 0 0 {name=l169 lab=q5}
 C {lab_pin.sym} 1200 1560 0 0 {name=l170 lab=VDD}
 C {lab_pin.sym} 1200 1580 0 0 {name=l171 lab=VSS}
 T {the vernier's comparator as its load} 1260 1700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1680 1560 0 0 {name=CWU5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1680 1530 0 0 {name=l172 lab=u6}
-C {lab_pin.sym} 1680 1590 0 0 {name=l173 lab=VSS}
-T {wire estimate} 1700 1605 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 2100 1560 0 0 {name=CWD5 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 2100 1530 0 0 {name=l174 lab=d6}
-C {lab_pin.sym} 2100 1590 0 0 {name=l175 lab=VSS}
-T {wire estimate} 2120 1605 0 0 0.2 0.2 {}
 C {xschem/vdl_cell.sym} 0 1820 0 0 {name=XL6}
 C {lab_pin.sym} -60 1740 0 0 {name=l176 lab=d6}
 C {lab_pin.sym} -60 1760 0 0 {name=l177 lab=u6}
@@ -293,14 +229,6 @@ C {lab_pin.sym} 360 1800 0 0 {name=l188 lab=q6}
 C {lab_pin.sym} 360 1820 0 0 {name=l189 lab=VDD}
 C {lab_pin.sym} 360 1840 0 0 {name=l190 lab=VSS}
 T {the vernier's comparator as its load} 420 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 840 1820 0 0 {name=CWU6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 840 1790 0 0 {name=l191 lab=u7}
-C {lab_pin.sym} 840 1850 0 0 {name=l192 lab=VSS}
-T {wire estimate} 860 1865 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 1260 1820 0 0 {name=CWD6 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 1260 1790 0 0 {name=l193 lab=d7}
-C {lab_pin.sym} 1260 1850 0 0 {name=l194 lab=VSS}
-T {wire estimate} 1280 1865 0 0 0.2 0.2 {}
 C {xschem/vdl_cell.sym} 1680 1820 0 0 {name=XL7}
 C {lab_pin.sym} 1620 1740 0 0 {name=l195 lab=d7}
 C {lab_pin.sym} 1620 1760 0 0 {name=l196 lab=u7}
@@ -320,11 +248,3 @@ C {lab_pin.sym} 2040 1800 0 0 {name=l207 lab=q7}
 C {lab_pin.sym} 2040 1820 0 0 {name=l208 lab=VDD}
 C {lab_pin.sym} 2040 1840 0 0 {name=l209 lab=VSS}
 T {the vernier's comparator as its load} 2100 1960 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 2080 0 0 {name=CWU7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 0 2050 0 0 {name=l210 lab=UP}
-C {lab_pin.sym} 0 2110 0 0 {name=l211 lab=VSS}
-T {wire estimate} 20 2125 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 2080 0 0 {name=CWD7 model=cparasitic C=1f spiceprefix=X}
-C {lab_pin.sym} 420 2050 0 0 {name=l212 lab=DN}
-C {lab_pin.sym} 420 2110 0 0 {name=l213 lab=VSS}
-T {wire estimate} 440 2125 0 0 0.2 0.2 {}

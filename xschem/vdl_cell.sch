@@ -50,10 +50,6 @@ C {lab_pin.sym} 2080 0 0 0 {name=l21 lab=PRE}
 C {lab_pin.sym} 2120 30 0 1 {name=l22 lab=VSS}
 C {lab_pin.sym} 2120 0 0 1 {name=l23 lab=VSS}
 T {PRE clears the output, every stage at once} 2140 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 0 260 0 0 {name=CWA model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 0 230 0 0 {name=l24 lab=ax}
-C {lab_pin.sym} 0 290 0 0 {name=l25 lab=VSS}
-T {wire estimate} 20 305 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 420 260 0 0 {name=MPB1 l=0.13u w=0.22u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 290 0 1 {name=l26 lab=bx}
 C {lab_pin.sym} 400 260 0 0 {name=l27 lab=BI}
@@ -90,7 +86,3 @@ C {lab_pin.sym} -20 520 0 0 {name=l47 lab=PRE}
 C {lab_pin.sym} 20 550 0 1 {name=l48 lab=VSS}
 C {lab_pin.sym} 20 520 0 1 {name=l49 lab=VSS}
 T {PRE clears the output, every stage at once} 40 565 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cpara.sym} 420 520 0 0 {name=CWB model=cparasitic C=0.5f spiceprefix=X}
-C {lab_pin.sym} 420 490 0 0 {name=l50 lab=bx}
-C {lab_pin.sym} 420 550 0 0 {name=l51 lab=VSS}
-T {wire estimate} 440 565 0 0 0.2 0.2 {}

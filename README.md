@@ -19,6 +19,12 @@ ladder taps 50 mV apart. A V2D input of 6.25 mV then moves the two V2D lines'
 currents by one eighth of the replica's step, and eight V2D stages give one
 vernier step, whatever the resistor, transconductance and bias current do.
 
+The V2D is drawn (layout/, a Magic script, `make layout`), and every bench
+simulates its extracted netlist. The vernier is not drawn yet. Its wire
+estimates are the extracted values of the same stage in the drawn V2D, so the
+two lines and the vernier see the same loads. The layout is described in
+doc/v2d-layout.md.
+
 ## Block diagram
 
 ```

@@ -1,14 +1,18 @@
-# Crossed corners: flash and residue blocks
+# Crossed corners: flash, residue and time blocks
 
 The sign-off corners pair slow transistors with the cold, low supply and the worst-case resistors and
 capacitors, and fast transistors with the hot, high supply and the best-case ones. The crossed corners
 below break those pairings: the mixed processes sf and fs, each extreme process at the other supply,
-and the resistor and capacitor corners set against the transistors and the temperature. They are run
-by hand, outside CI, from benches/crossed/crossed.toml, one bench and corner at a time, for example:
+and the resistor and capacitor corners set against the transistors and the temperature. Every block
+bench of the flash, residue and time paths is run once at each of them, by hand and outside CI,
+from benches/crossed/crossed.toml, one bench and corner at a time, for example:
 
 ```
 signoff sim benches/crossed/crossed.toml bootsw_stress --corner ss_cold_high -j 1 --out RUN_FOLDER
 ```
+
+The configuration names the same decks and commands as the sign-off parts and has no rows of its
+own, so you judge each figure against the limit of its sign-off row in the tables below.
 
 ## Corners
 
@@ -25,42 +29,99 @@ signoff sim benches/crossed/crossed.toml bootsw_stress --corner ss_cold_high -j 
 
 ## Results
 
-Every figure is from the schematic (estimated wire loads), simulated with `signoff sim` on the
-configuration above on 2026-12-20. The limits are those of the sign-off rows: stress at most 1.32 V,
-switch resistance at most 1 kohm, and the sampling switch at most 300 ohm (the plan's budget).
-The comparator offsets are mismatch-free, so they show the systematic part (budget 4 mV).
+Every figure is from the schematic (estimated wire loads, the V2D as its schematic), simulated with
+`signoff sim` on the configuration above on 2026-12-20. The sampling switch is the one with its own
+internal rail (VDDL) and the 13 um square boot capacitor. The DAC switch figures were made earlier
+the same day and do not depend on the sampling switch.
 
-| bench | corner | figures | met |
+| bench | figure | limit (sign-off row) |
+|---|---|---|
+| bootsw_stress | largest terminal-pair voltage | at most 1.32 V (bootsw_stress) |
+| bootsw_stress | on-resistance, VIN 0.2 to 1.0 V | at most 300 ohm (the plan's budget, no row) |
+| dac_sel_sweep | largest switch resistance | at most 1 kohm (dac_sel_ron) |
+| cmp_offset | offset without mismatch | at most 4 mV systematic (budget, no row) |
+| sub_settle | error 15 ns after the DAC switches | at most 1.5 mV (sub_settle_slow) |
+| sub_settle | offset at zero residue | within 3 mV (sub_zero_offset) |
+| opamp_lg | differential and common-mode phase margin | at least 55 deg (opamp_pm, opamp_cm_pm) |
+| startup | supply ramp to a running converter | at most 1000 ns (startup) |
+| v2d_lin | error from the best-fit line | at most 0.5 LSB (v2d_linearity) |
+| v2d_lin | delay gain at trim code 16 | 0.9 to 1.1 (v2d_kd_ratio16) |
+| v2d_lin | codes from the trim found to the nearer end | at least 1 (v2d_trim_margin) |
+
+### Sampling switch
+
+| corner | stress (V) | Ron (ohm) | met |
 |---|---|---|---|
-| bootsw_stress | sf | stress 1.206 V, Ron 128 to 201 ohm | yes |
-| bootsw_stress | fs | stress 1.207 V, Ron 121 to 183 ohm | yes |
-| bootsw_stress | ff_hot_low | stress 1.105 V, Ron 164 to 262 ohm | yes |
-| bootsw_stress | ss_cold_high | stress 1.327 V, Ron 99 to 150 ohm | no, 7 mV over |
-| bootsw_stress | ss_cold_rcfast | stress 1.143 V, Ron 162 to 289 ohm | yes |
-| bootsw_stress | ff_hot_rcslow | stress 1.325 V, Ron 119 to 171 ohm | no, 5 mV over |
-| bootsw_stress | tt_cold_rcfast | stress 1.208 V, Ron 114 to 192 ohm | yes |
-| bootsw_stress | tt_hot_rcslow | stress 1.206 V, Ron 146 to 201 ohm | yes |
-| dac_sel_sweep | sf | largest switch 573 ohm (T1) | yes |
-| dac_sel_sweep | fs | largest switch 566 ohm (T13) | yes |
-| dac_sel_sweep | ff_hot_low | largest switch 828 ohm (T1) | yes |
-| dac_sel_sweep | ss_cold_high | largest switch 733 ohm (T11) | yes |
-| dac_sel_sweep | ss_cold_rcfast | largest switch 621 ohm (T9) | yes |
-| dac_sel_sweep | ff_hot_rcslow | largest switch 625 ohm (T1) | yes |
-| dac_sel_sweep | tt_cold_rcfast | largest switch 489 ohm (T13) | yes |
-| dac_sel_sweep | tt_hot_rcslow | largest switch 756 ohm (T1) | yes |
-| cmp_offset | sf | T2 -2.23, T8 -0.66, T14 -0.39 mV | yes |
-| cmp_offset | fs | T2 -2.23, T8 -1.09, T14 -0.27 mV | yes |
-| cmp_offset | ff_hot_low | T2 -2.25, T8 -0.72, T14 -0.69 mV | yes |
-| cmp_offset | ss_cold_high | T2 -2.05, T8 0.03, T14 -0.14 mV | yes |
-| cmp_offset | ss_cold_rcfast | T2 -1.93, T8 0.03, T14 2.55 mV | yes |
-| cmp_offset | ff_hot_rcslow | T2 -2.01, T8 -0.97, T14 -0.68 mV | yes |
-| cmp_offset | tt_cold_rcfast | T2 -2.68, T8 -1.16, T14 -0.26 mV | yes |
-| cmp_offset | tt_hot_rcslow | T2 -2.00, T8 -0.72, T14 -0.43 mV | yes |
+| sf | 1.184 | 117 to 170 | yes |
+| fs | 1.186 | 111 to 155 | yes |
+| ff_hot_low | 1.109 | 153 to 222 | yes |
+| ss_cold_high | 1.302 | 90 to 127 | yes |
+| ss_cold_rcfast | 1.149 | 146 to 253 | yes |
+| ff_hot_rcslow | 1.299 | 117 to 152 | yes |
+| tt_cold_rcfast | 1.186 | 105 to 160 | yes |
+| tt_hot_rcslow | 1.183 | 134 to 184 | yes |
 
-The sampling switch exceeds 1.32 V by a few mV wherever the supply is 1.32 V, as at ff_hot (see the
-note on the switch's edge overshoot); the other corners keep more than 0.1 V to spare. The DAC
-switches are worst at the hot corners, where the mobility falls, and at the taps near the rails.
+The two corners at 1.32 V come closest, because every pull-up works from VDDL, 2 % below the
+supply, and the ringing at the phase edges uses most of that margin. The on-resistance is largest
+where the supply is 1.08 V and the capacitors are at bcs, which gives the smallest boost.
 
-The residue benches (opamp_lg and sub_settle) have not been run at the crossed corners yet. Each
-takes 5 to 15 minutes of one core a corner, and the V2D that loads them changed while these runs
-were made.
+### DAC switches
+
+| corner | largest switch (ohm) | met |
+|---|---|---|
+| sf | 573 (T1) | yes |
+| fs | 566 (T13) | yes |
+| ff_hot_low | 828 (T1) | yes |
+| ss_cold_high | 733 (T11) | yes |
+| ss_cold_rcfast | 621 (T9) | yes |
+| ff_hot_rcslow | 625 (T1) | yes |
+| tt_cold_rcfast | 489 (T13) | yes |
+| tt_hot_rcslow | 756 (T1) | yes |
+
+The DAC switches are worst at the hot corners, where the mobility falls, and at the taps near the
+rails.
+
+### Coarse comparators
+
+| corner | T2 (mV) | T8 (mV) | T14 (mV) | met |
+|---|---|---|---|---|
+| sf | -2.23 | -0.53 | -0.27 | yes |
+| fs | -2.23 | -1.22 | -0.14 | yes |
+| ff_hot_low | -2.44 | -0.47 | -0.56 | yes |
+| ss_cold_high | -2.05 | 0.03 | 2.11 | yes |
+| ss_cold_rcfast | -2.11 | 0.03 | 2.55 | yes |
+| ff_hot_rcslow | -3.01 | -0.72 | -0.43 | yes |
+| tt_cold_rcfast | -2.74 | 0.03 | 2.55 | yes |
+| tt_hot_rcslow | -2.51 | -0.53 | -0.25 | yes |
+
+The offsets are mismatch-free, so they show the systematic part only.
+
+### Subtractor
+
+| corner | error at 15 ns (mV) | offset at zero residue (mV) | met |
+|---|---|---|---|
+| sf | 0.010 | 0.143 | yes |
+| fs | 0.017 | 0.191 | yes |
+| ff_hot_low | 0.072 | 0.341 | yes |
+| ss_cold_high | 0.021 | 0.411 | yes |
+| ss_cold_rcfast | 0.011 | 0.651 | yes |
+| ff_hot_rcslow | 0.042 | 0.632 | yes |
+| tt_cold_rcfast | 0.012 | 0.245 | yes |
+| tt_hot_rcslow | 0.101 | 0.526 | yes |
+
+ss_cold_rcfast differs from ss_cold only in its resistors and capacitors and reads 0.65 mV at zero
+residue, where ss_cold reads 2.99 mV (sign-off run of the same day). The residue that the
+subtractor's reset leaves behind therefore grows with the worst-case capacitors, and no crossing
+comes near the row.
+
+### Op-amp loop
+
+OPAMP_ROWS
+
+### Start-up
+
+STARTUP_ROWS
+
+### V2D
+
+V2D_ROWS

@@ -31,6 +31,22 @@ Trials in a stand-alone run of the bootsw_stress deck at ff_hot, none kept:
 | M10 2u, M9 6u, M13 1u/0.5u | 1.3317 | -11.7 | -1.4 | 142 |
 
 A stronger gate pull-down removes most of the hold dip but moves the excess to M8, and a faster
-PHB edge raises the boost and moves it to M5. The remaining route is a protection device in series with the
-inverter's NMOS and with M9, so that no device holds the full supply while a node rings a few mV
-past a rail.
+PHB edge raises the boost and moves it to M5.
+
+A protection device in series with the inverter's NMOS would not close it either. The ringing is
+on the gates too: PHB drives M3, M10 and M11, so PHB 5 mV below ground is 1.325 V from gate to
+source on M11 and from gate to drain on M10, whatever sits in the inverter's stack. At 1.32 V no
+node may rest at one rail while another terminal of the same device rests at the other, because
+every edge kicks a resting node some mV outwards and no finite holding resistance makes that zero.
+
+Fix: the switch makes its own upper rail. VDDL is 2 % below VDD, from an rhigh divider of about
+6 uA with 380 fF of decoupling, and feeds every pull-up (M8, M11, M12), the top-plate charger M4
+and the gate of M9. PHI peaks 2 % below VDD because a 213 kohm rhigh from PHI to ground divides
+against RPH. The only devices on real VDD are the PMOS wells, and the bench now measures M4, M8,
+M9, M11 and M12 against VDDL, which is where their terminals are. The lower boost (0.98 VDD on
+the top plate) cost 10 % of Ron, so the boot capacitor went from 11 to 13 um square (about
+255 fF, see the notes on the Ron reading and on the zero-residue offset).
+The damping loads stay: without CPB, CZ and CX the ringing reached 26 mV (CB) and left 8 mV of
+margin at ff_hot. bootsw_stress now reads 1.3002 V at ff_hot, 1.2339 V at ss_cold (M9, see the
+note on the Ron reading) and 1.1847 V at tt, and 1.3024 V at the worst crossed corner,
+ss_cold_high (signoff sim, schematic, 2026-12-20).

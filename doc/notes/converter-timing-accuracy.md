@@ -38,3 +38,22 @@ With the parallel PRE reset and the new V2D and vernier (schematic of
 20 December 2026, 05:00 build), three conversions at the CI setting cost 846 s
 of one core at tt and 763 s at ss_cold, about 282 and 254 s a conversion with
 the start included. The reference run on that circuit is still to be recorded.
+
+## The reference itself was too coarse
+
+The V2D decks of v2d_lin showed that a 20 ps step reads the V2D's gain about 4 % low (see the note
+on the v2d_lin time step), so the 20 ps reference above was not a reference. It now holds 5 ps inside the race windows. One run of
+`benches/reference.py` at tt, codes 127 and 128, standalone, compared it with three settings on
+the same conversions (schematic of 20 December 2026, V2D without wire estimates):
+
+| setting | s of one core a conversion | worst lead error |
+|---|---|---|
+| reference: reltol 1e-4, 20 ps, 5 ps in the race windows | 551 | |
+| reltol 1e-3, 50 ps (the CI setting before) | 216 | 9.13 ps (1.03 δ) |
+| reltol 1e-3, 50 ps, 10 ps in the race windows | 295 | 3.70 ps (0.42 δ) |
+| reltol 1e-4, 50 ps, 10 ps in the race windows | 459 | 4.13 ps (0.47 δ) |
+
+The located F of the four settings stays within 0.5 of the reference's (38.16 and 10.64), and
+every setting gave the same codes. With the step held in the race windows, reltol no longer sets
+the error, and the tighter tolerance costs 1.6 times as much for nothing. CI now runs at reltol
+1e-3 with 10 ps in the race windows. The rule of δ/8 is still not met (0.42 δ).
