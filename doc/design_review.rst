@@ -93,8 +93,11 @@ test or run of this project that covers it.
      - ff_hot with VIN up to 1.1 V: a plain NMOS pulling the boosted gate down
        sees 2.3 V.
      - minor
-     - A series protection device, so no device sees more than 1.32 V.
-     - ``bootsw_stress`` prints ``vmax_pair_v``.
+     - A series protection device, so no device sees more than 1.32 V. At
+       VDD = 1.32 V a node resting at a rail is kicked a few mV past it at every
+       edge, so the switch runs its pull-ups from its own rail (VDDL, 2 % below
+       VDD, from an rhigh divider).
+     - Project row ``bootsw_stress`` (``vmax_pair_v``), met at every corner.
    * - DR-10
      - ss_cold: short sg13_lv devices have Vtn + abs(Vtp) near VDD, so
        minimum-length transmission gates at mid-rail don't conduct.

@@ -113,14 +113,14 @@ C {lab_pin.sym} 840 930 0 0 {name=l69 lab=VSS}
 T {The stress limit equals the highest supply, so no device may hold a node at one rail against
 the other. Every pull-up and the top plate work from VDDL, 2 % below VDD, and PHI peaks 2 % below
 VDD, so the edge ringing stays about 20 mV inside the limit at 1.32 V.} 90 1050 0 0 0.2 0.2 {}
-T {VDDL: 2 % of VDD, about 6 uA} 90 1140 0 0 0.2 0.2 {}
+T {VDDL 2 % below VDD; about 6 uA} 90 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/rhigh.sym} 0 1200 0 0 {name=RD1 w=1u l=3u model=rhigh body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 0 1170 0 0 {name=l70 lab=VDD}
 C {lab_pin.sym} 0 1230 0 0 {name=l71 lab=VDDL}
 C {sg13g2_pr/rhigh.sym} 420 1200 0 0 {name=RD2 w=0.5u l=72u model=rhigh body=VSS b=0 m=1 spiceprefix=X}
 C {lab_pin.sym} 420 1170 0 0 {name=l72 lab=VDDL}
 C {lab_pin.sym} 420 1230 0 0 {name=l73 lab=VSS}
-T {holds VDDL while CT and PHB recharge} 510 1140 0 0 0.2 0.2 {}
+T {380 fF: VDDL dips 0.25 V at most as CT and PHB recharge} 510 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 840 1200 0 0 {name=CD model=cap_cmim w=16u l=16u m=1 spiceprefix=X}
 C {lab_pin.sym} 840 1170 0 0 {name=l74 lab=VDDL}
 C {lab_pin.sym} 840 1230 0 0 {name=l75 lab=VSS}

@@ -48,39 +48,48 @@ fired and F counts the delay comparators at which the UP edge still led.
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), simulated by
-the sign-off run `signoff run signoff/adc.toml` (signoff 1.6c) of 2026-12-20 in
-this project's CI script on a clean clone; the tables it wrote are in
-build/signoff/adc/spec/. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
--40 C) and ff_hot (1.32 V, 105 C).
+Every figure below comes from the sign-off run `signoff run signoff/adc.toml` and
+`signoff run signoff/v2d.toml` (signoff 1.6c) made by this project's CI script on
+a clean clone on 2026-12-20; the tables it wrote are in build/signoff/adc/spec/
+and build/signoff/v2d/. The V2D is simulated from its extracted layout, every
+other block from its schematic with wire estimates. The corners are tt (1.2 V,
+27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C).
 
 | row | limit | result | status |
 |---|---|---|---|
-| Typical ramp before trim, INL after endpoint fit (ramp_tt) | within 1 LSB | 2 LSB; every code within 1 LSB of the ideal transfer, located DNL 0.62 LSB, no missing code | missed |
-| Power, typical ramp (ramp_tt) | at most 3.0 mW | 2.62 mW (VDD, references, IBIAS and CLK, with the timing logic's transistor run) | met |
-| Typical ramp: output codes against the located transfer (project row) | 0 | 0 | met |
-| One conversion at the centre of each coarse bin, tt (project row) | within 1 LSB | every coarse code right, fine codes 0 to 2 LSB low | missed (2 LSB) |
-| Ramp after trim at every corner: DNL, missing codes, monotonic | 0.75 LSB, 0, 0 | not in CI (about 800 core-minutes); `make ramp-corners` | open |
-| Comparator offset sigma, T8, 30 samples (cmp_offset) | at most 7 mV | 4.32 mV; T2 3.37 mV, T14 4.20 mV | met |
-| Comparator offset mean +- 3 sigma, T2, T8, T14, every corner (project rows) | within 19 mV | -15.7 to 14.3 mV | met |
-| Subtractor error 15 ns after the DAC switches, ss_cold (sub_settle) | at most 1.5 mV | 0.026 mV | met |
-| Subtractor output at zero residue (project row) | within 3 mV | 0.12 to 2.97 mV | met |
-| Op-amp phase margin, amplify loop (opamp_lg) | at least 55 deg | 58.4 to 62.7 deg | met |
-| Op-amp common-mode loop phase margin (opamp_lg) | at least 55 deg | 59.5 to 60.2 deg | met |
-| Start-up: phases running, switch boosted, subtractor common mode within 2 mV (startup) | at most 1000 ns | 301, 351, 401 ns at tt, ss_cold, ff_hot (`signoff sim` after the run, which stopped at tt before the step cap) | met |
-| V2D delay difference from its best-fit line, in vernier steps (v2d_lin) | at most 0.5 LSB | 0.54 to 0.60 LSB | missed |
-| V2D gain against the vernier step at code 16 (project row) | 0.9 to 1.1 | 0.906 to 1.062 | met |
-| Trim margin (project row) | at least 1 code | -1 at tt (no code within 0.75 %), 10 and 8 at ss_cold and ff_hot | missed |
-| Sampling switch stress (project row) | at most 1.32 V | 1.3256 V at ff_hot | missed |
+| Typical ramp before trim, INL after endpoint fit (ramp_tt) | within 1 LSB | 1 LSB; the codes above the 0.6 V coarse step read 1 LSB high | met |
+| Power, typical ramp (ramp_tt) | at most 3.0 mW | 2.67 mW (VDD, references, IBIAS and CLK, with the timing logic's transistor run) | met |
+| Typical ramp: output codes against the located transfer (project row) | 0 | 2 codes, each 0.13 LSB past a transition, lost to the delay comparator's offset | missed |
+| One conversion at the centre of each coarse bin, tt (project row) | within 1 LSB | 1 LSB; every coarse code right | met |
+| Ramp after trim at every corner: DNL, missing codes, monotonic | 0.75 LSB, 0, 0 | not in CI (several hundred core-minutes); `make ramp-corners`, not run on this circuit | open |
+| Comparator offset sigma, T8, 30 samples (cmp_offset) | at most 7 mV | 3.71 mV; T2 3.89 mV, T14 3.59 mV | met |
+| Comparator offset mean +- 3 sigma, T2, T8, T14, every corner (project rows) | within 19 mV | -15.7 to 11.9 mV | met |
+| Subtractor error 15 ns after the DAC switches, ss_cold (sub_settle) | at most 1.5 mV | 0.017 mV | met |
+| Subtractor output at zero residue (project row) | within 3 mV | 0.11 to 2.99 mV | met |
+| Op-amp phase margin, amplify loop (opamp_lg) | at least 55 deg | 55.8 to 59.7 deg | met |
+| Op-amp common-mode loop phase margin (opamp_lg) | at least 55 deg | 59.1 to 60.4 deg | met |
+| Start-up: phases running, switch boosted, subtractor common mode within 2 mV (startup) | at most 1000 ns | 301, 351, 401 ns at tt, ss_cold, ff_hot | met |
+| V2D delay difference from its best-fit line, in vernier steps (v2d_lin) | at most 0.5 LSB | 0.25, 0.75 and 0.12 LSB at tt, ss_cold, ff_hot | missed at ss_cold |
+| The same on the extracted V2D (signoff/v2d.toml) | at most 0.5 LSB | the same run and figures | missed at ss_cold |
+| V2D layout: DRC, LVS, extraction (signoff/v2d.toml) | clean, matched | no violation; 254 devices and 9 ports match; 3,688 um2 | met |
+| V2D gain against the vernier step at code 16 (project row) | 0.9 to 1.1 | 0.963 to 1.005 | met |
+| Trim margin (project row) | at least 1 code | 12 to 15 codes (codes 17, 16, 19) | met |
+| Sampling switch stress (project row) | at most 1.32 V | 1.185 to 1.300 V | met |
 | DAC switch resistance (project row) | at most 1 kohm | 549 to 625 ohm | met |
+| Vernier step sigma a stage, 30 samples (project rows) | at most 0.5 ps | 6.9 to 15.5 ps (stage to stage 5.4 to 9.5 ps) | missed |
+| Delay-comparator offset sigma, 30 samples (project row) | at most 1.0 ps | 2.2 to 6.2 ps | missed |
+| V2D offset sigma, 30 samples (project row) | at most 0.21 LSB | 5.0 to 5.8 LSB; 6 samples at ss_cold lose an edge | missed |
 | Model, logic bench and flow rows | | not built yet | open |
 
-The whole converter converts within 1 LSB of the ideal transfer over the
-typical ramp, through the transistor comparators, DAC, subtractor, V2D, vernier
-and the timing logic and encoder in co-simulation. The V2D lines and the vernier
-now track: the ratio of delay gain to vernier step at code 16 stays within 0.91
-to 1.06 over the three corners, against 1.12 to 1.92 before. The open rows, with
-their reasons, are in signoff/pending.
+The whole converter converts the typical ramp within 1 LSB of the ideal
+transfer, through the transistor comparators, DAC, subtractor, drawn V2D,
+vernier and the timing logic and encoder in co-simulation. The V2D and the
+vernier track: the ratio of delay gain to vernier step at code 16 stays within
+0.96 to 1.01 over the three corners. The mismatch runs show that the vernier,
+its comparators and the V2D's mirrors are far from their matching targets
+(doc/mismatch.md). The crossed corners of the flash and residue blocks are in
+doc/crossed-corners.md. The open rows, with their reasons, are in
+signoff/pending.
 
 ## Ports
 
@@ -125,7 +134,7 @@ failing item is listed in signoff/pending.
 On a fresh machine two commands do the set-up and the work:
 
 ```
-make convert    # installs numpy, builds everything, converts codes 127 and 128 at the typical corner (about 12 minutes on 2 cores)
+make convert    # installs numpy, builds everything, draws and extracts the V2D, converts codes 127 and 128 at the typical corner (about 15 minutes on 2 cores)
 make test       # installs the Python packages, builds, and runs the tests of the measurement code and the converter reader
 ```
 
@@ -134,22 +143,25 @@ line that says whether every code is within 1 LSB, and exits 1 when one is not.
 
 | target | what it runs | time on 8 cores |
 |---|---|---|
-| `make ramp` | the whole typical ramp, outside signoff | about 25 minutes |
+| `make layout` | draws the V2D (build/layout/v2d.gds) | seconds |
+| `make extract` | the drawn V2D's extracted netlist (build/extracted/v2d.spice), for runs outside signoff | seconds |
+| `make ramp` | the whole typical ramp, outside signoff | about 30 minutes |
 | `make reference` | the CI solver setting against a tight reference at tt, ss_cold and ff_hot | about 1 hour a corner |
 | `make ramp-corners` | the ramp after trim at every corner (benches/long/long.toml), too long for CI | several hours |
-| `make signoff` | `signoff run` on signoff/adc.toml and signoff/v2d.toml | about 80 minutes |
+| `make signoff` | `signoff run` on signoff/adc.toml and signoff/v2d.toml | about 75 minutes |
 
-CI (.ci/run) installs what it needs, runs `make test`, then both sign-off
-configurations side by side, and prints signoff/pending.
+CI (.ci/run) installs what it needs, runs `make test` and `make layout`, then
+both sign-off configurations side by side, and prints signoff/pending.
 
 ## Simulation time
 
-A whole-converter conversion costs about 290 s of one core at the CI setting
-(reltol 1e-3, trtol 1, 50 ps maximum step, KLU), measured by ramp_tt (286.7 s)
-and bins (296.7 s) in the sign-off run above, with the timing logic and the
-encoder in one Icarus co-simulation. The tight reference setting (reltol 1e-4,
-20 ps) costs about 2.2 times as much. The whole CI script took 83.4 minutes of
-wall time and 447 core-minutes on this machine's 8 cores in that run, with the
-two configurations one after the other. They now run side by side, and the
-coarse-bin bench runs in four pieces instead of two. The ramp after trim at
-every corner is left out of CI because it would add about 800 core-minutes.
+A whole-converter conversion costs about 270 to 280 s of one core at the CI
+setting (reltol 1e-3, trtol 1, 50 ps maximum step and 10 ps inside the race
+windows, KLU), measured by ramp_tt (277.1 s) and bins (264.9 s) in the sign-off
+run above, with the timing logic and the encoder in one Icarus co-simulation.
+The reference setting (reltol 1e-4, 5 ps inside the race windows) costs about
+twice as much; the comparison is in doc/notes/converter-timing-accuracy.md. The
+whole CI script took 72 minutes of wall time and 470 core-minutes on this
+machine's 8 cores in that run, with the two configurations side by side. The
+ramp after trim at every corner is left out of CI because it would add several
+hundred core-minutes.

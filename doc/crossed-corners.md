@@ -37,7 +37,7 @@ the same day and do not depend on the sampling switch.
 | bench | figure | limit (sign-off row) |
 |---|---|---|
 | bootsw_stress | largest terminal-pair voltage | at most 1.32 V (bootsw_stress) |
-| bootsw_stress | on-resistance, VIN 0.2 to 1.0 V | at most 300 ohm (the plan's budget, no row) |
+| bootsw_stress | on-resistance, VIN 0.2 to 1.0 V | at most 300 ohm (the architecture's budget, no row) |
 | dac_sel_sweep | largest switch resistance | at most 1 kohm (dac_sel_ron) |
 | cmp_offset | offset without mismatch | at most 4 mV systematic (budget, no row) |
 | sub_settle | error 15 ns after the DAC switches | at most 1.5 mV (sub_settle_slow) |
@@ -110,18 +110,51 @@ The offsets are mismatch-free, so they show the systematic part only.
 | tt_hot_rcslow | 0.101 | 0.526 | yes |
 
 ss_cold_rcfast differs from ss_cold only in its resistors and capacitors and reads 0.65 mV at zero
-residue, where ss_cold reads 2.99 mV (sign-off run of the same day). The residue that the
-subtractor's reset leaves behind therefore grows with the worst-case capacitors, and no crossing
-comes near the row.
+residue, where ss_cold reads 2.9 to 3.0 mV (sign-off runs of the same day). The residue that the
+subtractor's reset leaves behind therefore grows with the worst-case resistors and capacitors,
+and no crossing comes near the row.
 
 ### Op-amp loop
 
-OPAMP_ROWS
+| corner | phase margin (deg) | common-mode phase margin (deg) | met |
+|---|---|---|---|
+| sf | 60.7 | 59.0 | yes |
+| fs | 59.5 | 61.1 | yes |
+| ff_hot_low | 59.8 | 60.2 | yes |
+| ss_cold_high | 60.9 | 57.4 | yes |
+| ss_cold_rcfast | 58.7 | 56.8 | yes, but the run stopped (below) |
+| ff_hot_rcslow | 62.5 | 62.5 | yes |
+| tt_cold_rcfast | 57.5 | 59.5 | yes |
+| tt_hot_rcslow | 63.2 | 61.6 | yes |
+
+At ss_cold_rcfast both margins were measured, and then the deck's last ac run, the reset
+configuration (no row), found no operating point: gmin stepping, source stepping and the
+transient operating point all failed. That run holds PHS high, so the sampling switch is on and
+its boosted gate and top plate have no DC path at all (only leakage sets them), which the deck
+does not pin. `signoff sim` counts the stopped run as a failure, so this crossing is open until
+the deck sets those nodes. The smallest margin, 56.8 deg for the common mode at ss_cold_rcfast,
+keeps 1.8 deg to the row.
 
 ### Start-up
 
-STARTUP_ROWS
+| corner | ready (ns) | met |
+|---|---|---|
+| sf | 251 | yes |
+| fs | 351 | yes |
+| ff_hot_low | 351 | yes |
+| ss_cold_high | 173 | yes |
+| ss_cold_rcfast | 351 | yes |
+| ff_hot_rcslow | 351 | yes |
+| tt_cold_rcfast | 301 | yes |
+| tt_hot_rcslow | 301 | yes |
+
+Each part of start-up is read once a conversion, so the figures move in steps of 50 ns. The
+phase sequence runs at 123 ns and the switch's boost settles at 173 ns at every crossing. The
+subtractor's common mode settles last everywhere except at ss_cold_high, where it is ready at
+151 ns.
 
 ### V2D
 
-V2D_ROWS
+v2d_lin has no figures at the crossed corners yet. The runs at sf and fs were stopped during the
+trim search, after about 20 minutes each, and gave no value, and the other six crossings were not
+started. At the sign-off corners a run takes 15 to 25 minutes of one core with the V2D's 5 ps step.

@@ -20,3 +20,17 @@ Vd = -30 mV alone, in the runs with both resistors. The sweep runs at a 50 ps ma
 step, and a single point that far off the line looks like the time grid rather than the
 circuit. Still open: the sweep needs a tighter step (and a check that two step settings
 agree on a changing input) before the resistor is sized from it.
+
+## The drawn V2D at a 5 ps step
+
+With the V2D drawn and its extraction simulated, and the bench's V2D decks at a 5 ps step, the
+sweep at the trim code left 0.24 LSB at tt and 0.12 LSB at ff_hot, but 0.74 LSB at ss_cold
+(signoff sim v2d_lin, 2026-12-20). The ss_cold residuals are now smooth and follow a cubic: a
+least-squares cubic over ±150 mV has 25 ps of x³ term at ss_cold against 6 ps at tt, on a delay
+difference of about 290 and 230 ps. The single-point jumps at tt that this note suspected were
+the time grid, and they are gone.
+
+The cubic at ss_cold is three to four times that at tt, so the pair's compression, which is set
+for tt, no longer cancels the 1/I term there. A pedestal current in both lines, which lowers
+the swing ratio at every corner, or a less degenerated pair are the next steps. Both change the
+drawn V2D.
