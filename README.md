@@ -134,12 +134,15 @@ failing item is listed in signoff/pending.
 On a fresh machine two commands do the set-up and the work:
 
 ```
-make convert    # installs numpy, builds everything, draws and extracts the V2D, converts codes 127 and 128 at the typical corner (about 15 minutes on 2 cores)
+make convert    # installs numpy, builds everything, draws and extracts the V2D, converts codes 127 and 128 at the typical corner (about 10 minutes on 2 cores)
 make test       # installs the Python packages, builds, and runs the tests of the measurement code and the converter reader
 ```
 
 `make convert` prints each conversion with its ideal code and error, ends with a
 line that says whether every code is within 1 LSB, and exits 1 when one is not.
+On a clean clone on 2026-12-20 it read 127 for code 127 and 130 for code 128,
+so it exited 1: the codes just above the 0.6 V coarse step read 2 LSB high
+(doc/notes/converter-upper-bins.md).
 
 | target | what it runs | time on 8 cores |
 |---|---|---|

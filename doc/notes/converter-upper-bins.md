@@ -13,3 +13,6 @@ through PMOS switches, so the charge that the selected switch injects onto the s
 changes sign and size at mid-scale. That is the likely cause, not yet shown by
 a run. The coarse-bin row (within 1 LSB) holds, and the typical ramp's INL sits at its limit of
 1 LSB because of this step.
+
+`make convert` on a clean clone (2026-12-20, the same circuit) read 127 for code 127 and 130 for
+code 128, and exited 1 because the second code is 2 LSB high.
