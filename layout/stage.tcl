@@ -120,6 +120,18 @@ proc stage::contact_to {span base dir y} {
     rect metal1 $c0 [expr {min($near, $far, $y)}] $c1 [expr {max($near, $far, $y)}]
 }
 
+# Take every rail column of the NMOS and PMOS strips to its rail
+proc stage::tie_rails {nmos pmos height} {
+    variable gap_bottom
+    variable gap_top
+    foreach span [lsearch -all -inline -index 1 $nmos VSS] {
+        contact_to $span $gap_bottom -1 0.15
+    }
+    foreach span [lsearch -all -inline -index 1 $pmos VDD] {
+        contact_to $span $gap_top 1 [expr {$height - 0.15}]
+    }
+}
+
 # Centre of a span in x
 proc stage::mid {span} {
     return [row::snap [expr {([lindex $span 2] + [lindex $span 3]) / 2.0}]]
@@ -258,12 +270,7 @@ proc stage::vdl_path {name width height} {
     }
 
     # Tie the rail columns
-    foreach span [lsearch -all -inline -index 1 [concat $n1 $n2] VSS] {
-        contact_to $span $gap_bottom -1 0.15
-    }
-    foreach span [lsearch -all -inline -index 1 [concat $p1 $p2] VDD] {
-        contact_to $span $gap_top 1 [expr {$height - 0.15}]
-    }
+    tie_rails [concat $n1 $n2] [concat $p1 $p2] $height
 
     # Join the starved node in Metal1 and take it to the output inverter's gate
     set xn [find $n1 c X]
@@ -354,12 +361,7 @@ proc stage::dcmp_half {name width height} {
     }
 
     # Tie the rail columns
-    foreach span [lsearch -all -inline -index 1 [concat $nb $na] VSS] {
-        contact_to $span $gap_bottom -1 0.15
-    }
-    foreach span [lsearch -all -inline -index 1 [concat $pb $pa] VDD] {
-        contact_to $span $gap_top 1 [expr {$height - 0.15}]
-    }
+    tie_rails [concat $nb $na] [concat $pb $pa] $height
 
     # Join the output inverter's drains
     set qn [find $nb c QB]
