@@ -21,10 +21,17 @@ RESET_RELEASE = 10.1e-9
 # first rising CLK edge after reset: the first track starts there
 FIRST_TRACK = 2.5 * CLOCK
 STAGES = 48
-# the vernier's race in each conversion, LAUNCH to the last ss_cold decision, with margin
-RACE = (37.0e-9, 53.0e-9)
-# The subtractor's output common mode starts about 14 mV below where its loop settles and
-# moves the V2D's lead, so the first conversion of a run reads 0.3 to 0.4 code high.
+# The vernier's race in each conversion (s from the track's start), from 0.5 ns before LAUNCH as the residue
+# chain's phases make it (37.5 ns; 38.7 ns through the timing logic) to the last stage's edges with about
+# 2 ns to spare. The last stage switches near 49.2 ns at tt and near 53 ns at ss_cold at the end of the
+# fine range; a corner with no entry keeps the slowest window, and every run checks that its race ended
+# inside the window. Keep the start: a window that began at 38.2 ns moved the converter's leads at tt by
+# 2.7 ps on average (0.3 delta) and saved 4 % of the CPU.
+RACE_START = 37.0e-9
+RACE_END = {"tt": 51.0e-9, "ff_hot": 50.0e-9}
+RACE_END_SLOWEST = 55.0e-9
+# Even from the settled start, the first conversion's output common mode sits 4 to 13 mV below the
+# level of the conversions after it (tt and ff_hot), and the V2D's gain follows it, so it is a warm-up.
 WARM_UP = 1
 # the converter under the top, as the whole-converter decks instance it
 CORE = "xdut.xcore."
@@ -200,7 +207,7 @@ def converter_deck(setting, name, vins, trim, nodes, solver=CI):
               f"Xdut phe_l stb_l en_l pre_l launch_l vin refp refn ibias {trims} {ct}",
               f"+ {ft} vdd vss miyo_analog"]
     lines += _logic(setting.vdd)
-    lines += _race_windows(len(vins), solver)
+    lines += _race_windows(len(vins), solver, RACE_START, race_end(setting.corner))
     saved = ["v(vin)", "v(clk)", "v(refp)", "v(refn)", "v(ibias)", "i(vsupply)", "i(vrefp)", "i(vrefn)", "i(vclk)",
              "v(capc)", "v(capf)", "v(dv)", "v(ovr)"] + [f"v(d{k})" for k in range(8)] + [f"v(ct{k})" for k in range(7)]
     saved += [f"v(ft{k})" for k in range(48)] + [f"v({node})" for node in nodes]
@@ -210,7 +217,11 @@ def converter_deck(setting, name, vins, trim, nodes, solver=CI):
     return path
 
 
-def _race_windows(frames, solver):
+def race_end(corner):
+    return RACE_END.get(corner, RACE_END_SLOWEST)
+
+
+def _race_windows(frames, solver, first, last):
     """Bench-only step control: a sine burst on a lone capacitor in each race window.
 
     ngspice has no time-varying maximum step, and PWL corners are no substitute because the step is
@@ -221,13 +232,13 @@ def _race_windows(frames, solver):
     """
     if not solver.window:
         return []
-    length = RACE[1] - RACE[0]
+    length = last - first
     # The step goes as the cube root of reltol times trtol: about 0.75 (reltol trtol / 7)^(1/3) of a period.
     periods = max(1, round(length * 0.75 * (solver.reltol * solver.trtol / 7) ** (1 / 3) / solver.window))
     frequency = periods / length
     lines = ["* race windows: step control of the bench, not part of the converter"]
     for frame in range(frames):
-        start = track_start(frame) + RACE[0]
+        start = track_start(frame) + first
         for name, phase in (("sine", 0), ("cosine", 90)):
             node = f"race_{name}{frame}"
             lines += [f"Vrace_{name}{frame}a {node} {node}m sin(0 1 {frequency:.6e} {start:.6e} 0 {phase})",
@@ -237,16 +248,88 @@ def _race_windows(frames, solver):
 
 
 def _options(setting, subtractor, outputs, solver):
-    """Solver settings of the long runs, and the start of the subtractor's common-mode loop."""
+    """Solver settings of the long runs, and the subtractor's common-mode loop started where it settles."""
     lines = [f".option reltol={solver.reltol:g} trtol={solver.trtol:g} klu"]
-    # CMC and the summing nodes have no DC path, so the operating point leaves the subtractor's
-    # outputs at a rail and the switched-capacitor loop needs five conversions to pull them back.
-    # Start them where the loop holds them: CMC a few mV above VBN, the rest at VCM.
-    levels = bias_levels(setting)
-    lines.append(f".ic v({subtractor}cmc)={levels['vbn'] + 0.004:.4f}")
-    nodes = [f"{subtractor}sump", f"{subtractor}sumn", *outputs]
-    lines.append(".ic " + " ".join(f"v({node})={levels['vcm']:.4f}" for node in nodes))
+    lines += _settled_start(subtractor, outputs, bias_levels(setting), sub_levels(setting))
     return lines
+
+
+def _settled_start(subtractor, outputs, levels, settled):
+    # CMC, the summing nodes and Cb's plates have no DC path, so an operating point leaves the outputs
+    # at a rail and the switched-capacitor loop needs many conversions to pull them back. Start CMC and
+    # the outputs where the loop settles in amplify, the summing nodes at VCM and Cb as its refresh leaves it.
+    lines = [f".ic v({subtractor}cmc)={settled['cmc']:.5f}"]
+    lines.append(".ic " + " ".join(f"v({node})={settled['cm']:.5f}" for node in outputs))
+    lines.append(".ic " + " ".join(f"v({subtractor}{node})={levels['vcm']:.5f}"
+                                   for node in ("sump", "sumn", "xcmfb.tp", "xcmfb.tn")))
+    lines.append(".ic " + " ".join(f"v({subtractor}xcmfb.{node})={levels['vbn']:.5f}" for node in ("bp", "bn")))
+    return lines
+
+
+# conversions of the subtractor's own run that settle its common-mode loop, and the settling it must reach
+SETTLE_FRAMES = 12
+SETTLED_MV = 1.0
+
+
+def sub_levels(setting):
+    """CMC and the output common mode where the subtractor's loop settles in amplify, at this corner.
+
+    A short run of the sampling switch, DAC, subtractor and its V2D load at the chain's phases, from
+    the bias levels' guess; the last two conversions must agree within SETTLED_MV. Read once a folder.
+    """
+    folder = setting.folder
+    saved = folder / "sub_levels.txt"
+    if saved.exists():
+        return {key: float(value) for key, value in (line.split() for line in saved.read_text().split("\n") if line)}
+    levels = bias_levels(setting)
+    frames = SETTLE_FRAMES
+    lines = ["* sub levels: the subtractor's common-mode loop over a run of conversions",
+             f".include {setting.header}", f".include {setting.netlist}", f".include {ROOT}/spice/sub.spice",
+             ".option reltol=1e-3 klu"]
+    lines += _settled_start("xsub.", ["vop", "von"], levels, {"cmc": levels["vbn"] + 0.004, "cm": levels["vcm"]})
+    lines += _sources(setting.vdd, [0.6] * frames, 16)
+    for phase, rise, fall in PHASES:
+        lines += _phase(phase, setting.vdd, rise, fall, frames)
+    lines += [f"Vct{k} ct{k} 0 {setting.vdd if k < 3 else 0}" for k in range(7)]
+    trims = " ".join(f"trim{k}" for k in range(5))
+    lines += [
+        "* coarse code 3, and the V2D with its first stages' load",
+        "Xbias ibias refp refn vcm vbn vbp iv2d vdd vss bias",
+        "Xladder refp refn " + " ".join(f"t{k}" for k in range(1, 16)) + " ladder",
+        "Xsample vin vs phs vdd vss bootsw",
+        "Xdac " + " ".join(f"ct{k}" for k in range(7)) + " en t1 t3 t5 t7 t9 t11 t13 t15 vs vdd vss dac_sel",
+        "Xsub vs vcm vop von phe phs phr vbn vbp vdd vss sub",
+        f"Xtrim iv2d {trims} ibt vdd vss v2d_bias",
+        "Xv2d vop von ibt launch pre up dn vdd vss v2d",
+        "XWUP up vss cparasitic C=20f", "XWDN dn vss cparasitic C=20f",
+        "XWVS vs vss cparasitic C=340f",
+    ]
+    probes = [track_start(frame) + 37e-9 for frame in (frames - 2, frames - 1)]
+    measures = []
+    for number, when in enumerate(probes):
+        measures += [f"meas tran cmc{number} find v(xsub.cmc) at={when:.5e}",
+                     f"meas tran vop{number} find v(vop) at={when:.5e}", f"meas tran von{number} find v(von) at={when:.5e}"]
+    lines += [".control", "set num_threads=1", f"tran 500p {probes[-1] + 1e-9:.5e} 0 100p", *measures, ".endc", ".end"]
+    deck = folder / "sub_levels.sp"
+    deck.write_text("\n".join(lines) + "\n")
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True, timeout=1800)
+    (folder / "sub_levels.log").write_text(done.stdout + done.stderr)
+    values = {}
+    for line in done.stdout.split("\n"):
+        words = line.split()
+        if len(words) >= 3 and words[1] == "=" and words[0] in {f"{name}{k}" for name in ("cmc", "vop", "von") for k in (0, 1)}:
+            values[words[0]] = float(words[2])
+    if done.returncode or len(values) != 6:
+        raise RuntimeError(f"sub levels: the run gave {values}; see {folder / 'sub_levels.log'}")
+    cm = [(values[f"vop{k}"] + values[f"von{k}"]) / 2 for k in (0, 1)]
+    moved = 1e3 * max(abs(cm[1] - cm[0]), abs(values["cmc1"] - values["cmc0"]))
+    if moved > SETTLED_MV:
+        raise RuntimeError(f"sub levels: the common-mode loop still moved {moved:.2f} mV in the last conversion; "
+                           f"see {folder / 'sub_levels.log'}")
+    found = {"cmc": values["cmc1"], "cm": cm[1]}
+    saved.write_text("".join(f"{key} {value:.6f}\n" for key, value in found.items()))
+    say(f"sub levels: CMC {found['cmc']:.4f} V, output common mode {found['cm']:.4f} V, last change {moved:.3f} mV")
+    return found
 
 
 def bias_levels(setting):
@@ -343,8 +426,11 @@ def _bits(wave, names, when, vdd):
     return [spiceraw.at(wave["time"], wave[f"v({name})"], when) > vdd / 2 for name in names]
 
 
-def conversions(raw, vins, vdd, keep_from=0):
-    """One Conversion for each frame from keep_from on, read from the run's waveforms."""
+def conversions(raw, vins, vdd, keep_from=0, window_end=None):
+    """One Conversion for each frame from keep_from on, read from the run's waveforms.
+
+    With window_end, a race that outlasted its step window fails the run.
+    """
     wave = spiceraw.read(raw)
     time, half = wave["time"], vdd / 2
     found = []
@@ -358,7 +444,11 @@ def conversions(raw, vins, vdd, keep_from=0):
         leads = []
         for stage in range(STAGES):
             up, down = (wave[f"v({node})"] for node in line_nodes(stage))
-            leads.append(spiceraw.crossing(time, down, half, launch) - spiceraw.crossing(time, up, half, launch))
+            edges = spiceraw.crossing(time, up, half, launch), spiceraw.crossing(time, down, half, launch)
+            leads.append(edges[1] - edges[0])
+        if window_end is not None and not max(edges) < start + window_end:
+            raise RuntimeError(f"conversion at {start * 1e9:.1f} ns: the last stage switched {(max(edges) - start) * 1e9:.2f} ns "
+                               f"into it, past its step window ({window_end * 1e9:.1f} ns)")
         strobe = spiceraw.crossing(time, wave["v(xdut.stb)"], half, start + 10e-9)
         preamp = []
         for index in range(7):
@@ -419,6 +509,11 @@ def logic_power(raw, vdd, frames=2):
     return spiceraw.mean(time, power, start, stop)
 
 
+# phases as the timing logic makes them: name, rise and fall (ns into each conversion)
+PHASES = (("phe", 0.0, 9.375), ("phs", 0.4, 9.8), ("phr", 10.2, 50.0), ("en", 18.75, 46.875), ("pre", 25.0, 34.375),
+          ("launch", 37.5, 50.0))
+
+
 def _phase(name, vdd, rise, fall, frames):
     """A phase from 50 ohm with 100 ps edges, high from `rise` to `fall` (ns into each conversion)."""
     points = [(0.0, 0.0)]
@@ -439,10 +534,9 @@ def chain_deck(setting, name, vin, coarse_codes, trim, solver=CHAIN):
              f".include {ROOT}/spice/sub.spice", f".include {ROOT}/spice/vdl.spice"]
     lines += _options(setting, "xsub.", ["vop", "von"], solver)
     lines += _sources(setting.vdd, [vin] * frames, trim)
-    lines += _race_windows(frames, solver)
+    lines += _race_windows(frames, solver, RACE_START, race_end(setting.corner))
     lines += ["* phases as the timing logic makes them (ns into each conversion)"]
-    for phase, rise, fall in (("phe", 0.0, 9.375), ("phs", 0.4, 9.8), ("phr", 10.2, 50.0), ("en", 18.75, 46.875),
-                              ("pre", 25.0, 34.375), ("launch", 37.5, 50.0)):
+    for phase, rise, fall in PHASES:
         lines += _phase(phase, setting.vdd, rise, fall, frames)
     for k in range(7):
         points = [(0.0, 0.0)]
@@ -476,8 +570,9 @@ def chain_deck(setting, name, vin, coarse_codes, trim, solver=CHAIN):
     return path
 
 
-def chain_fine(raw, frames, vdd):
-    """Continuous F (fine_position) of each conversion of a chain run."""
+def chain_fine(raw, frames, vdd, window_end=None):
+    """Continuous F (fine_position) of each conversion of a chain run; with window_end, a race that outlasted
+    its step window fails the run."""
     from meas.transfer import fine_position
 
     wave = spiceraw.read(raw)
@@ -488,6 +583,11 @@ def chain_fine(raw, frames, vdd):
         leads = []
         for stage in range(STAGES):
             up, down = (wave["v(" + node.replace(CORE, "") + ")"] for node in line_nodes(stage))
-            leads.append(spiceraw.crossing(time, down, half, launch) - spiceraw.crossing(time, up, half, launch))
+            edges = spiceraw.crossing(time, up, half, launch), spiceraw.crossing(time, down, half, launch)
+            leads.append(edges[1] - edges[0])
+        start = track_start(frame)
+        if window_end is not None and not max(edges) < start + window_end:
+            raise RuntimeError(f"chain conversion at {start * 1e9:.1f} ns: the last stage switched {(max(edges) - start) * 1e9:.2f} ns "
+                               f"into it, past its step window ({window_end * 1e9:.1f} ns)")
         found.append(fine_position(leads))
     return found

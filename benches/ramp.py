@@ -16,12 +16,14 @@ STEP_TOLERANCE = 0.25
 def trim_search(setting, minutes):
     """The trim code that makes F move by 32 between residues of +50 and -50 mV at the ramp's coarse step."""
 
-    # Both conversions sample 0.6 V: coarse 3 leaves +50 mV on the 0.55 V tap, coarse 4 leaves -50 mV on 0.65 V.
+    # Every conversion samples 0.6 V: coarse 3 leaves +50 mV on the 0.55 V tap, coarse 4 leaves -50 mV on
+    # 0.65 V. The first conversion is a warm-up: at ff_hot its output common mode still sat 13 mV below
+    # where the loop settles, which moves the V2D's gain at 100 mV of residue.
     def measure(codes):
-        decks = [run.chain_deck(setting, f"trim{code}", 0.6, [3, 4], code) for code in codes]
+        decks = [run.chain_deck(setting, f"trim{code}", 0.6, [4, 3, 4], code) for code in codes]
         steps = {}
         for code, raw in zip(codes, run.run_all(setting, decks, minutes)):
-            fine = run.chain_fine(raw, 2, setting.vdd)
+            fine = run.chain_fine(raw, 3, setting.vdd, run.race_end(setting.corner))[1:]
             steps[code] = fine[0] - fine[1]
             run.say(f"trim {code}: F {fine[0]:.3f} at +50 mV, {fine[1]:.3f} at -50 mV, step {steps[code]:.3f}")
         return steps
@@ -53,7 +55,7 @@ def ramp(setting, codes, trim, chunks, minutes, prefix, with_logic=True):
         if deck.name not in inputs:
             return
         vins = inputs[deck.name]
-        piece = run.conversions(raw, vins, setting.vdd, run.WARM_UP)
+        piece = run.conversions(raw, vins, setting.vdd, run.WARM_UP, run.race_end(setting.corner))
         with lock:
             found[deck.name] = piece
             frames = len(vins) - run.WARM_UP

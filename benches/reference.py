@@ -70,7 +70,8 @@ def main():
     decks = [run.converter_deck(setting, f"reference_{solver.name}", vins, args.trim, run.analysis_nodes(), solver)
              for solver in solvers]
     raws = run.run_all(setting, decks, args.minutes)
-    found = {solver: run.conversions(raw, vins, setting.vdd) for solver, raw in zip(solvers, raws)}
+    found = {solver: run.conversions(raw, vins, setting.vdd, 0, run.race_end(setting.corner) if solver.window else None)
+             for solver, raw in zip(solvers, raws)}
     cpu = {solver: run.CPU_SECONDS[deck.name] / len(vins) for solver, deck in zip(solvers, decks)}
 
     # Each conversion and each setting against the reference

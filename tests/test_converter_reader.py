@@ -60,3 +60,13 @@ def test_missing_node_fails(tmp_path, wave):
     cut.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + table.tobytes())
     with pytest.raises(KeyError):
         converter.conversions(cut, [0.6], case.VDD)
+
+
+def test_race_inside_its_window_passes(wave):
+    # The synthetic last stage switches near 52.2 ns into the conversion
+    assert len(converter.conversions(wave, [0.6], case.VDD, 0, 54e-9)) == 1
+
+
+def test_race_past_its_window_fails(wave):
+    with pytest.raises(RuntimeError, match="past its step window"):
+        converter.conversions(wave, [0.6], case.VDD, 0, 51e-9)
