@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """v2d_lin: delay gain, trim search and linearity of the voltage-to-delay converter."""
 
+import argparse
 import os
 import re
 import subprocess
@@ -13,6 +14,7 @@ ROOT = Path.cwd()
 sys.path.insert(0, str(ROOT))
 from meas.linefit import max_deviation  # noqa: E402
 from meas.trimsearch import TrimSearchError, search  # noqa: E402
+from stepcontrol import hold_step  # noqa: E402
 
 WORK = Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -23,8 +25,9 @@ FINE_LSB_MV = 6.25
 CM = 0.6
 STAGES = 48
 LEAD = 9
-# one frame of a V2D-only deck, and of a whole-line deck (ns)
-SHORT = {"pre": (0.5, 3.5), "launch": 4.0, "period": 8.0}
+# One frame of a V2D-only deck, and of a whole-line deck (ns). The gain and common-mode decks hold
+# their small step from just before LAUNCH until after the last measured edge at ss_cold.
+SHORT = {"pre": (0.5, 3.5), "launch": 4.0, "period": 8.0, "hold": (3.7, 6.3)}
 LONG = {"pre": (1.0, 10.4), "launch": 13.5, "period": 29.5}
 # the search stops within half the largest gain step of the trim law
 TOLERANCE = 0.0075
@@ -34,6 +37,11 @@ POWER_UP = 2.0
 # V2D's gain about 4 % low; the line's zero-input count sits near a code boundary.
 V2D_STEP = 5e-12
 LINE_STEP = 10e-12
+# A held step wanders about its target, so the V2D holds half the fixed step that converged, and the
+# step is free up to FREE_STEP elsewhere. That pays only where the measured edges race for a small
+# part of the deck, so the sweep and line decks keep their fixed steps.
+HELD_STEP = V2D_STEP / 2
+FREE_STEP = 50e-12
 
 
 def log(text):
@@ -94,6 +102,31 @@ def fixture(frame, vd, cm, codes):
     return lines, starts
 
 
+def solver_option(name, default):
+    """A solver option as the corner's header sets it; the decks set no tolerance of their own."""
+    options = " ".join(line for line in Path(HEADER).read_text().splitlines() if line.lower().startswith(".opt"))
+    found = re.findall(rf"\b{name}\s*=\s*([-+0-9.eE]+)", options, re.I)
+    return float(found[-1]) if found else default
+
+
+def held(frame, starts, frames, step):
+    """Windows of the frame's hold in the given frames (ns), and the lines that hold the step there."""
+    windows = [(starts[k] + frame["hold"][0], starts[k] + frame["hold"][1]) for k in frames]
+    lines = hold_step([(a * 1e-9, b * 1e-9) for a, b in windows], step,
+                      solver_option("reltol", 1e-3), solver_option("trtol", 7.0))
+    return windows, ["", "* step control of the testbench"] + lines
+
+
+def check_held(name, windows, edges):
+    """Fail when a measured edge (s) lies outside the window of its frame, where the step is free."""
+    for k, times in edges.items():
+        start, stop = windows[k]
+        outside = [t * 1e9 for t in times if not start <= t * 1e9 <= stop]
+        if outside:
+            fail(f"{name}: an edge at {outside[0]:.3f} ns lies outside the held step ({start:.1f} to {stop:.1f} ns); "
+                 "widen the hold")
+
+
 def control(stop, measures, step):
     # The operating point of 64 stages of latches converges at ss_cold only with PRE high,
     # a 1 Gohm shunt on every node and KLU.
@@ -126,18 +159,23 @@ def load_lines():
     return ["Xlead0 UP DN u1 d1 PRE VBNH VBNL VDD VSS vdl_lead", "Xlead1 u1 d1 u2 d2 PRE VBNH VBNL VDD VSS vdl_lead"]
 
 
-def v2d_deck(name, vd, cm, codes, measured):
-    """Delta t of the V2D alone at each frame listed in measured."""
+def v2d_deck(name, vd, cm, codes, measured, hold=True):
+    """Delta t of the V2D alone at each frame listed in measured, with the step held in those frames or fixed."""
     lines, starts = fixture(SHORT, vd, cm, codes)
     lines += ["", "* its load in the converter"] + load_lines()
+    windows, hold_lines = held(SHORT, starts, measured, HELD_STEP) if hold else ([], [])
     measures = []
     for k in measured:
         after = starts[k] + SHORT["launch"] - 0.2
         measures += [crossing("UP", f"up{k}", after), crossing("DN", f"dn{k}", after)]
-    values = run(name, lines + control(starts[-1] + SHORT["period"], measures, V2D_STEP), [f"up{k}" for k in measured])
+    step = FREE_STEP if hold else V2D_STEP
+    values = run(name, lines + hold_lines + control(starts[-1] + SHORT["period"], measures, step),
+                 [f"up{k}" for k in measured])
     missing = [k for k in measured if f"dn{k}" not in values]
     if missing:
         fail(f"{name}: no DN edge in frame {missing[0]}")
+    if hold:
+        check_held(name, dict(zip(measured, windows)), {k: (values[f"up{k}"], values[f"dn{k}"]) for k in measured})
     return {k: (values[f"dn{k}"] - values[f"up{k}"]) * 1e12 for k in measured}
 
 
@@ -161,7 +199,7 @@ def sweep_deck(name, code_list, points=11, settle=1):
     for code in code_list:
         vd = [grid[0]] * settle + list(grid)
         measured = list(range(settle, settle + points))
-        dt = v2d_deck(f"{name}_{code}", vd, [CM] * len(vd), [code] * len(vd), measured)
+        dt = v2d_deck(f"{name}_{code}", vd, [CM] * len(vd), [code] * len(vd), measured, hold=False)
         out[code] = (grid * 1e3, np.array([dt[k] for k in measured]))
     return out
 
@@ -213,14 +251,19 @@ def line_deck(name):
 
 
 def main():
+    parser = argparse.ArgumentParser(description="Delay gain, trim search and linearity of the V2D.")
+    parser.add_argument("--linearity-only", action="store_true",
+                        help="measure what err_lsb needs: the line, the codes the trim search asks for and the "
+                             "sweep at the trim code (no gain steps, end-code sweeps or common-mode figure)")
+    only = parser.parse_args().linearity_only
     WORK.mkdir(parents=True, exist_ok=True)
 
-    # Run the line and the gain near both ends and the centre of the trim range
+    # Run the line and, for the full set, the gain near both ends and the centre of the trim range
     line = line_deck("line")
     delta = line["delta"]
     log(f"delta {delta:.2f} ps, lead {line['lead_step']:.2f} ps a stage, T0 {line['t0']:.1f} ps, "
         f"F at zero {line['f_zero']}, V2D {line['v2d_ns']:.2f} ns, resolved at {line['resolved']:.2f} ns")
-    gains = gain_deck("gain", [0, 1, 15, 16, 17, 30, 31])
+    gains = gain_deck("gain", [] if only else [0, 1, 15, 16, 17, 30, 31])
     if not all(np.isfinite(k) and k > 0 for k in gains.values()):
         fail("delay gain not positive at every code")
 
@@ -229,6 +272,8 @@ def main():
         new = [code for code in codes if code not in gains]
         if new:
             gains.update(gain_deck("gain", new))
+        if not all(np.isfinite(gains[code]) and gains[code] > 0 for code in codes):
+            fail("delay gain not positive at every code")
         found = {code: gains[code] * FINE_LSB_MV / delta for code in codes}
         log("search: " + ", ".join(f"code {c} ratio {found[c]:.4f}" for c in codes))
         return found
@@ -244,12 +289,9 @@ def main():
     log(f"trim code {trim_code}")
     log("Kd by code (ps/mV): " + ", ".join(f"{c}: {gains[c]:.4f}" for c in sorted(gains)))
 
-    # Gain steps where neighbouring codes were measured
-    step = {c: 100.0 * abs(gains[c + 1] - gains[c]) / gains[c] for c in sorted(gains) if c + 1 in gains}
-
-    # Linearity at the trim code and both ends, and the common-mode figure
-    sweeps = sweep_deck("sweep", [trim_code, 0, 31])
-    cm_lead = common_mode_deck("common_mode", trim_code)
+    # Linearity at the trim code, and for the full set at both ends and the common-mode figure
+    sweeps = sweep_deck("sweep", [trim_code] if only else [trim_code, 0, 31])
+    cm_lead = None if only else common_mode_deck("common_mode", trim_code)
     errors = {}
     for code, (vd_mv, dt) in sweeps.items():
         deviation, slope = max_deviation(vd_mv, dt)
@@ -261,20 +303,25 @@ def main():
     print(f"trim_code = {trim_code}")
     print(f"trim_margin = {margin}")
     print(f"kd_ratio_trimmed = {gains[trim_code] * FINE_LSB_MV / delta:.4f}")
+    print(f"f_zero = {line['f_zero']}")
+    print(f"delta_ps = {delta:.3f}")
+    print(f"lead_step_ps = {line['lead_step']:.3f}")
+    print(f"t0_delta = {line['t0'] / delta:.3f}")
+    print(f"resolved_ns = {line['resolved']:.3f}")
+    if only:
+        return
+
+    # Gain steps where neighbouring codes were measured
+    step = {c: 100.0 * abs(gains[c + 1] - gains[c]) / gains[c] for c in sorted(gains) if c + 1 in gains}
     print(f"gain_step_pct_0 = {step[0]:.3f}")
     print(f"gain_step_pct_16 = {step[16]:.3f}")
     print(f"gain_step_pct_31 = {step[30]:.3f}")
     print(f"gain_step_pct_max = {max(step.values()):.3f}")
     print(f"kd_range_pct_0 = {100.0 * (gains[0] / gains[16] - 1):.2f}")
     print(f"kd_range_pct_31 = {100.0 * (gains[31] / gains[16] - 1):.2f}")
-    print(f"f_zero = {line['f_zero']}")
     print(f"err_lsb_code0 = {errors[0]:.4f}")
     print(f"err_lsb_code31 = {errors[31]:.4f}")
-    print(f"delta_ps = {delta:.3f}")
-    print(f"lead_step_ps = {line['lead_step']:.3f}")
-    print(f"t0_delta = {line['t0'] / delta:.3f}")
     print(f"cm_lead_ps = {cm_lead:.3f}")
-    print(f"resolved_ns = {line['resolved']:.3f}")
 
 
 if __name__ == "__main__":
