@@ -244,7 +244,7 @@ def line_deck(name):
     delta = -np.polyfit(index[vernier], lead[vernier], 1)[0]
     lead_step = np.polyfit(index[:LEAD], lead[:LEAD], 1)[0]
     f_zero = sum(1 for k in range(STAGES) if values[f"ft{k}"] > VDD / 2)
-    # the converter launches at 37.5 ns, and both edges must reach the last stage well before FT is captured at 53.1 ns
+    # the converter launches at 37.5 ns, and both edges must reach the last stage well before the encoder captures FT at 56.25 ns
     resolved = 37.5 + (max(values["ulast"], values["dlast"]) - values["launch1"]) * 1e9
     return {"delta": delta, "lead_step": lead_step, "t0": lead[LEAD] - lead[0], "f_zero": f_zero,
             "resolved": resolved, "v2d_ns": (values["up0"] - values["launch0"]) * 1e9}

@@ -155,6 +155,33 @@ subtractor's common mode settles last everywhere except at ss_cold_high, where i
 
 ### V2D
 
-v2d_lin has no figures at the crossed corners yet. The runs at sf and fs were stopped during the
-trim search, after about 20 minutes each, and gave no value, and the other six crossings were not
-started. At the sign-off corners a run takes 15 to 25 minutes of one core with the V2D's 5 ps step.
+These runs take the drawn V2D's extraction (the configuration's [[cell]] entry) and
+`benches/v2d_lin.py --linearity-only`, which runs the line, the codes its trim search asks for and
+the sweep at the trim code. The first four corners ran with the ladder's end segments 0.47 um
+shorter (a change that was then withdrawn), which moves the replica's taps by under 0.4 mV.
+
+| corner | error from the line (LSB) | gain at code 16 | trim code | margin | step (ps) | met |
+|---|---|---|---|---|---|---|
+| sf | 0.315 | 0.966 | 19 | 12 | 9.17 | yes |
+| fs | 0.228 | 0.991 | 17 | 14 | 10.30 | yes |
+| ff_hot_low | 0.297 | 1.125 | 7 | 7 | 6.18 | no, gain at code 16 |
+| ss_cold_high | 0.555 | 0.967 | 19 | 12 | 10.64 | no, linearity |
+| ss_cold_rcfast | 0.865 | 1.018 | 15 | 15 | 13.33 | no, linearity |
+| ff_hot_rcslow | 0.149 | 0.949 | 21 | 10 | 6.92 | yes |
+| tt_cold_rcfast | 0.521 | 0.967 | 19 | 12 | 11.95 | no, linearity |
+| tt_hot_rcslow | 0.197 | 0.982 | 18 | 13 | 7.34 | yes |
+
+The linearity misses follow the temperature. Every cold corner reads 0.52 to 0.87 LSB, as ss_cold
+does in sign-off, because the smooth cubic of the starved stages' 1/I law grows as the stage
+current falls (design note "v2d: the wider pair made the sweep more curved"). It is worst at
+ss_cold_rcfast, where the pair's degeneration resistors are at their smallest. At ff_hot_low the 1.08 V supply slows the vernier's
+step to 6.2 ps while the V2D's gain holds, so the gain at code 16 reads 1.125, past the 0.9 to
+1.1 of its row, and the trim search still converges at code 7 with 7 codes to spare. The trim
+keeps at least 7 codes of margin everywhere.
+
+## What failed
+
+At the crossed corners the flash, residue and start-up blocks meet every row. The V2D misses its
+linearity at the three cold crossings and its gain-at-code-16 row at ff_hot_low, for the reasons
+above, and the op-amp bench's reset-configuration ac run (no row) finds no operating point at
+ss_cold_rcfast. These stay open in signoff/pending.

@@ -20,4 +20,6 @@ ss_cold samples rerun with the latch nodes read 2.4 ns after the edges gave the 
 within one bisection step (0.4 ps). In the converter the last stage of the line has about 1 ns at ss_cold
 between its edges and the FT capture, so the resolution time also wants a check on the whole line.
 
-Still open: the circuit is unchanged.
+Still open. Input inverters at four times their area (1/0.26 and 0.6/0.26) give 2.1 ps at tt and
+3.1 ps at ss_cold, and larger ones gain nothing, because their load flattens the edge they
+compare (the mismatch document, under Sizing).

@@ -21,4 +21,5 @@ Single-bench ngspice runs at tt outside signoff, with the kit's mismatch switche
 The diodes that turn the mirrored pair currents into the line gate voltages set almost the whole
 offset: each has a sigma(Vt) of about 8.7 mV, worth 10 to 15 % of a line's current, against the
 +-18 % that the full residue swing makes. The pair alone (8 ps, about 1 LSB) is also above the
-budget. Still open: the circuit is unchanged.
+budget. Still open. Line diodes of four 0.4/0.5 fingers at four times the current give 4.0 LSB on the
+schematic and 4.2 LSB extracted at tt (the mismatch document, under Sizing).

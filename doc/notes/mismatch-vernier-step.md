@@ -24,7 +24,8 @@ of it. A 0.4/0.5 diode has a sigma(Vt) of about 8.7 mV in this kit, worth 10 to 
 current, and it sets the current of every stage at once. A 1/0.5 starve device has about 5.5 mV,
 and each stage has one in each path.
 
-Still open: the circuit is unchanged. The common part is a gain error, which the trim could take
+Still open. Sizing was tried and reached neither row (the mismatch document, under Sizing, and
+the note on the starve device's area). The common part is a gain error, which the trim could take
 only if it were well inside the trim range of +-20 %; it would need much larger bias diodes and
 mirrors (sigma(Vt) below about 1 mV). The stage-to-stage part is the wander of DR-14 and would need
 a stage with about 0.3 % current matching, far beyond the present devices, or a larger step for the
