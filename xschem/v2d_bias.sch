@@ -20,12 +20,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l1 lab=IBIAS}
 C {lab_pin.sym} 20 -30 0 1 {name=l2 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l3 lab=VDD}
 T {W/L 4/1: takes the 10 uA sink from the bias block} 40 45 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MB l=1u w=3.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 420 0 0 0 {name=MB l=1u w=3.18u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 440 30 0 1 {name=l4 lab=IBT}
 C {lab_pin.sym} 400 0 0 0 {name=l5 lab=IBIAS}
 C {lab_pin.sym} 440 -30 0 1 {name=l6 lab=VDD}
 C {lab_pin.sym} 440 0 0 1 {name=l7 lab=VDD}
-T {W/L 3.3/1: fixed part, the current at code 31; code 16 centred between the corners} 460 45 0 0 0.2 0.2 {}
+T {W/L 3.18/1: fixed part, the current at code 31; code 16 centred in the converter at tt, where the V2D sees 618 mV of common mode} 460 45 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 840 0 0 0 {name=MU0 l=17u w=0.3u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 860 30 0 1 {name=l8 lab=t0}
 C {lab_pin.sym} 820 0 0 0 {name=l9 lab=IBIAS}
