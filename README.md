@@ -50,18 +50,18 @@ fired and F counts the delay comparators at which the UP edge still led.
 
 Every figure below comes from the sign-off run `signoff run signoff/adc.toml` and
 `signoff run signoff/v2d.toml` (signoff 1.6c) made by this project's CI script on
-a clean clone on 2026-12-20; the tables it wrote are in build/signoff/adc/spec/
+a clean clone of commit 0e99480 on 2026-12-20; the tables it wrote are in build/signoff/adc/spec/
 and build/signoff/v2d/. The V2D is simulated from its extracted layout, every
 other block from its schematic with wire estimates. The corners are tt (1.2 V,
 27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C).
 
 | row | limit | result | status |
 |---|---|---|---|
-| Typical ramp before trim, INL after endpoint fit (ramp_tt) | within 1 LSB | 1 LSB; the codes above the 0.6 V coarse step read 1 LSB high | met |
+| Typical ramp before trim, INL after endpoint fit (ramp_tt) | within 1 LSB | 1 LSB; located DNL 0.39 LSB, no missing code, every code within 1 LSB of its ideal | met |
 | Power, typical ramp (ramp_tt) | at most 3.0 mW | 2.67 mW (VDD, references, IBIAS and CLK, with the timing logic's transistor run) | met |
-| Typical ramp: output codes against the located transfer (project row) | 0 | 2 codes, each 0.13 LSB past a transition, lost to the delay comparator's offset | missed |
+| Typical ramp: output codes against the located transfer (project row) | 0 | 3 codes, each 0.09 to 0.13 LSB past a transition, lost to the delay comparator's offset | missed |
 | One conversion at the centre of each coarse bin, tt (project row) | within 1 LSB | 1 LSB; every coarse code right | met |
-| Ramp after trim at every corner: DNL, missing codes, monotonic | 0.75 LSB, 0, 0 | not in CI (several hundred core-minutes); `make ramp-corners`, not run on this circuit | open |
+| Ramp after trim at every corner: DNL, missing codes, monotonic (`make ramp-corners`, not in CI) | 0.75 LSB, 0, 0 | ss_cold (trim code 21): 0.98 LSB, 0, 0; ff_hot (trim code 26): 0.80 LSB, 0, 2 steps down; tt after trim not run | missed |
 | Comparator offset sigma, T8, 30 samples (cmp_offset) | at most 7 mV | 3.71 mV; T2 3.89 mV, T14 3.59 mV | met |
 | Comparator offset mean +- 3 sigma, T2, T8, T14, every corner (project rows) | within 19 mV | -15.7 to 11.9 mV | met |
 | Subtractor error 15 ns after the DAC switches, ss_cold (sub_settle) | at most 1.5 mV | 0.017 mV | met |
@@ -72,24 +72,38 @@ other block from its schematic with wire estimates. The corners are tt (1.2 V,
 | V2D delay difference from its best-fit line, in vernier steps (v2d_lin) | at most 0.5 LSB | 0.25, 0.75 and 0.12 LSB at tt, ss_cold, ff_hot | missed at ss_cold |
 | The same on the extracted V2D (signoff/v2d.toml) | at most 0.5 LSB | the same run and figures | missed at ss_cold |
 | V2D layout: DRC, LVS, extraction (signoff/v2d.toml) | clean, matched | no violation; 254 devices and 9 ports match; 3,688 um2 | met |
-| V2D gain against the vernier step at code 16 (project row) | 0.9 to 1.1 | 0.963 to 1.005 | met |
-| Trim margin (project row) | at least 1 code | 12 to 15 codes (codes 17, 16, 19) | met |
+| V2D gain against the vernier step at code 16 (project row) | 0.9 to 1.1 | 1.015 to 1.074 (V2D driven at 600 mV) | met |
+| Trim margin (project row) | at least 1 code | 11 to 15 codes (codes 13, 11, 15) | met |
 | Sampling switch stress (project row) | at most 1.32 V | 1.185 to 1.300 V | met |
 | DAC switch resistance (project row) | at most 1 kohm | 549 to 625 ohm | met |
-| Vernier step sigma a stage, 30 samples (project rows) | at most 0.5 ps | 6.9 to 15.5 ps (stage to stage 5.4 to 9.5 ps) | missed |
-| Delay-comparator offset sigma, 30 samples (project row) | at most 1.0 ps | 2.2 to 6.2 ps | missed |
-| V2D offset sigma, 30 samples (project row) | at most 0.21 LSB | 5.0 to 5.8 LSB; 6 samples at ss_cold lose an edge | missed |
+| Vernier step sigma a stage, 30 samples (project rows) | at most 0.5 ps | 6.9 to 15.5 ps (stage to stage 5.4 to 9.5 ps); three sizing attempts, best 3.09 ps on an unusable step | out of reach |
+| Delay-comparator offset sigma, 30 samples (project row) | at most 1.0 ps | 2.2 to 6.2 ps; three sizing attempts, best 2.13 ps at tt | out of reach |
+| V2D offset sigma, 30 samples (project row) | at most 0.21 LSB | 5.0 to 5.8 LSB; 6 samples at ss_cold lose an edge; three sizing attempts, best 4.17 LSB extracted | out of reach |
 | Model, logic bench and flow rows | | not built yet | open |
 
 The whole converter converts the typical ramp within 1 LSB of the ideal
 transfer, through the transistor comparators, DAC, subtractor, drawn V2D,
-vernier and the timing logic and encoder in co-simulation. The V2D and the
-vernier track: the ratio of delay gain to vernier step at code 16 stays within
-0.96 to 1.01 over the three corners. The mismatch runs show that the vernier,
-its comparators and the V2D's mirrors are far from their matching targets
-(doc/mismatch.md). The crossed corners of the flash and residue blocks are in
-doc/crossed-corners.md. The open rows, with their reasons, are in
-signoff/pending.
+vernier and the timing logic and encoder in co-simulation. Every whole-converter
+run starts the subtractor's common-mode loop where it settles at its corner
+(doc/notes/converter-settled-start.md), and trim code 16 is centred for the
+618 mV of common mode that the V2D sees there (doc/notes/v2d-trim-centre.md).
+The V2D and the vernier track: the ratio of delay gain to vernier step at code
+16 stays within 0.9 to 1.1 over the three corners.
+
+The ramp after trim ran outside CI with `make ramp-corners` at ss_cold (circuit
+of commit 5938455, trim code 21) and at ff_hot (commit 790a48d, trim code 26),
+both with the earlier v2d_bias fixed part of 3.3 um, which the trim search
+offsets by about five codes. Neither missed a code. The located DNL was 0.98 and
+0.80 LSB, both at the 0.6 V coarse step, and ff_hot stepped down twice there.
+The fine count sits 0.6 to 0.8 LSB high in every bin, and the residue chain on
+which the trim search runs reads the coarse step about one code apart from the
+whole converter (doc/notes/converter-upper-bins.md).
+
+The mismatch runs show that the vernier, its comparators and the V2D's mirrors
+are far from their matching targets, and three sizing attempts for each are
+recorded in doc/mismatch.md, with the analysis of what the targets would need.
+The crossed corners of every block bench are in doc/crossed-corners.md. The open
+rows, with their reasons, are in signoff/pending.
 
 ## Ports
 
@@ -134,15 +148,15 @@ failing item is listed in signoff/pending.
 On a fresh machine two commands do the set-up and the work:
 
 ```
-make convert    # installs numpy, builds everything, draws and extracts the V2D, converts codes 127 and 128 at the typical corner (about 10 minutes on 2 cores)
+make convert    # installs numpy, builds everything, draws and extracts the V2D, converts codes 127 and 128 at the typical corner (10 to 30 minutes on 2 cores)
 make test       # installs the Python packages, builds, and runs the tests of the measurement code and the converter reader
 ```
 
 `make convert` prints each conversion with its ideal code and error, ends with a
 line that says whether every code is within 1 LSB, and exits 1 when one is not.
-On a clean clone on 2026-12-20 it read 127 for code 127 and 130 for code 128,
-so it exited 1: the codes just above the 0.6 V coarse step read 2 LSB high
-(doc/notes/converter-upper-bins.md).
+On a clean clone of commit 0e99480 on 2026-12-20 it read 127 for code 127 and
+129 for code 128, said that every code is within 1 LSB, and exited 0 after 28
+minutes, while the sign-off run below shared the machine.
 
 | target | what it runs | time on 8 cores |
 |---|---|---|
@@ -158,13 +172,16 @@ both sign-off configurations side by side, and prints signoff/pending.
 
 ## Simulation time
 
-A whole-converter conversion costs about 270 to 280 s of one core at the CI
+A whole-converter conversion costs about 260 to 290 s of one core at the CI
 setting (reltol 1e-3, trtol 1, 50 ps maximum step and 10 ps inside the race
-windows, KLU), measured by ramp_tt (277.1 s) and bins (264.9 s) in the sign-off
-run above, with the timing logic and the encoder in one Icarus co-simulation.
-The reference setting (reltol 1e-4, 5 ps inside the race windows) costs about
-twice as much; the comparison is in doc/notes/converter-timing-accuracy.md. The
-whole CI script took 72 minutes of wall time and 470 core-minutes on this
-machine's 8 cores in that run, with the two configurations side by side. The
-ramp after trim at every corner is left out of CI because it would add several
-hundred core-minutes.
+windows, KLU), measured by ramp_tt (290.4 s) and bins in the sign-off run above,
+with the timing logic and the encoder in one Icarus co-simulation. The reference
+setting (reltol 1e-4, 5 ps inside the race windows) costs about twice as much;
+the comparison is in doc/notes/converter-timing-accuracy.md. The whole CI script
+took 80 minutes of wall time and 458 core-minutes (user and system time of the
+script and everything it ran) on this machine's 8 cores in that run, with the
+two configurations side by side, and with the ff_hot ramp after trim and
+`make convert` running beside it for part of the time. That is past the
+specification's aim of 240 core-minutes (signoff/pending, ci-cpu). The ramp
+after trim at every corner is left out of CI because it would add about 200
+core-minutes a corner.
