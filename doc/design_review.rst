@@ -236,7 +236,10 @@ the sign-off run behind each row.
        drivers; the solver setting is a parameter of the decks, and a collapsed
        step fails the run instead of being rerun.
      - ``make reference`` (``benches/reference.py``); ``cpu_s_per_conversion``
-       in ``ramp_tt``, ``ramp`` and ``bins``; CI time in the README.
+       in ``ramp_tt``, ``ramp`` and ``bins``; CI time in the README; each run
+       fails when its race ends outside its step window, and starts the
+       subtractor's loop where ``sub_levels`` finds it settled
+       (``doc/notes/converter-settled-start.md``).
    * - RV-6
      - PRE reached no cell, and LAUNCH's falling edge reset the lines as a wave.
      - minor
