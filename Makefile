@@ -39,9 +39,9 @@ $(BUILD)/rtl/adc_logic_cosim.vvp: rtl/adc_timing.sv rtl/adc_encoder.sv tb/adc_lo
 	@mkdir -p $(BUILD)/rtl
 	iverilog -g2012 -o $@ tb/adc_logic_cosim.sv rtl/adc_timing.sv rtl/adc_encoder.sv
 
-# project set-up: the Python packages that the benches and tests import
+# project set-up: the Python packages that the benches, the layout script, the datasheet and the tests import
 setup:
-	python3 -m pip install --quiet --disable-pip-version-check pytest numpy
+	python3 -m pip install --quiet --disable-pip-version-check pytest numpy klayout matplotlib
 
 test: setup all
 	python3 -m pytest -q tests
@@ -92,3 +92,6 @@ $(BUILD)/layout/v2d.gds: layout/v2d.tcl layout/rowcell.tcl layout/stage.tcl layo
 # the drawn V2D's extracted netlist, for runs outside signoff
 extract: layout
 	signoff extract signoff/v2d.toml v2d
+
+# the model and the logic's flow
+include $(wildcard mk/*.mk)

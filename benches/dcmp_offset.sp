@@ -45,20 +45,20 @@ let half = supply/2
 meas tran tu when v(u2)=$&half rise=1
 meas tran td when v(d2)=$&half rise=1
 
-* bisect the DN launch time over 16 ps either side of zero lead at the comparator
+* bisect the DN launch time over 40 ps either side of zero lead at the comparator
 * Each tran starts a new plot, so the search keeps its state in variables. The decision is
 * read on the latch nodes (X above Y: UP arrived first), because at ss_cold a close race
 * takes longer than the frame to reach Q. A side never reached keeps its starting lead, so a
-* comparator that never changes reads at the window's edge.
+* comparator that never changes has no offset inside the window, and the run gives none.
 set level = $&half
 set supply = $&supply
-let edge = tu - td - 16p
+let edge = tu - td - 40p
 set low = $&edge
-let edge = tu - td + 16p
+let edge = tu - td + 40p
 set high = $&edge
-set lead_low = -16e-12
-set lead_high = 16e-12
-repeat 6
+set lead_low = -40e-12
+set lead_high = 40e-12
+repeat 8
   let middle = (($low) + ($high))/2
   let launch = 0.15n + middle
   set middle = $&middle
@@ -81,6 +81,19 @@ end
 * take the offset halfway between the leads of the last two decisions
 let offset_ps = 1e12*(($lead_low) + ($lead_high))/2
 let bracket_ps = 1e12*(($lead_high) - ($lead_low))
-print offset_ps bracket_ps
+let lead_low_ps = 1e12*($lead_low)
+let lead_high_ps = 1e12*($lead_high)
+let inside = 1
+if lead_low_ps < -39.9
+  let inside = 0
+end
+if lead_high_ps > 39.9
+  let inside = 0
+end
+if inside > 0
+  print offset_ps bracket_ps
+else
+  echo "dcmp_offset: the decision did not change inside +-40 ps of zero lead"
+end
 .endc
 .end

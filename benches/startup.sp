@@ -46,7 +46,7 @@ Bboost boost 0 V=v(xsample.g)-v(vin)
 .control
 set num_threads=1
 * a 100 ps maximum step: with a free step the run stopped inside the timing logic at tt
-tran 500p 1100n 0 100p
+tran 500p 1650n 0 100p
 
 * counted from the supply at 90 %
 let level = v(vdd)[length(v(vdd))-1]
@@ -55,7 +55,8 @@ let level90 = 0.9*level
 meas tran t_supply when v(vdd)=$&level90 rise=1
 
 * phase sequence: the first PHS fall after reset from which every period is 50 ns within 0.1 ns
-let falls = 16
+* Run 28 conversions, so that a common mode still drifting near the end reads past the limit
+let falls = 28
 let t_fall = vector(falls)
 let k = 0
 while k < falls
@@ -111,6 +112,10 @@ while k >= 0
   let k = k - 1
 end
 
+* The last three conversions must agree within 2 mV, else the level judged against is no final value
+let cm_last3_spread_mv = 1000*(max(cm_at[falls-3], max(cm_at[falls-2], cm_at[falls-1])) - min(cm_at[falls-3], min(cm_at[falls-2], cm_at[falls-1])))
+let boost_last3_spread_mv = 1000*(max(boost_at[falls-3], max(boost_at[falls-2], boost_at[falls-1])) - min(boost_at[falls-3], min(boost_at[falls-2], boost_at[falls-1])))
+
 * the boost must also be there: gate above the input by 0.65 VDD (unboosted it is VDD - VIN)
 let boost_final_v = boost_at[falls-1]
 let cm_final_mv = 1000*cm_at[falls-1]
@@ -121,7 +126,13 @@ let ready_ns = max(max(sequence_ns, boost_ns), cm_ns)
 if boost_final_v < 0.65*level
   let ready_ns = 1e4
 end
-print sequence_ns boost_ns cm_ns boost_final_v cm_final_mv
+if cm_last3_spread_mv > 2
+  let ready_ns = 1e4
+end
+if boost_last3_spread_mv > 2
+  let ready_ns = 1e4
+end
+print sequence_ns boost_ns cm_ns boost_final_v cm_final_mv cm_last3_spread_mv boost_last3_spread_mv
 print ready_ns
 .endc
 .end

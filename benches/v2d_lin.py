@@ -15,6 +15,7 @@ sys.path.insert(0, str(ROOT))
 from meas.linefit import max_deviation  # noqa: E402
 from meas.trimsearch import TrimSearchError, search  # noqa: E402
 from stepcontrol import hold_step  # noqa: E402
+import converter  # noqa: E402
 
 WORK = Path(os.environ["SIGNOFF_DIR"])
 HEADER = os.environ["SIGNOFF_HEADER"]
@@ -26,8 +27,10 @@ CM = 0.6
 STAGES = 48
 LEAD = 9
 # One frame of a V2D-only deck, and of a whole-line deck (ns). The gain and common-mode decks hold
-# their small step from just before LAUNCH until after the last measured edge at ss_cold.
-SHORT = {"pre": (0.5, 3.5), "launch": 4.0, "period": 8.0, "hold": (3.7, 6.3)}
+# their small step from just before LAUNCH until after the last measured edge at ss_cold. PRE ends
+# 3.1 ns before LAUNCH in both, as in the converter: ended just before LAUNCH, its coupling into
+# the lines' bias nodes was still settling and moved the lead about tenfold.
+SHORT = {"pre": (0.5, 3.0), "launch": 6.1, "period": 10.1, "hold": (5.8, 8.4)}
 LONG = {"pre": (1.0, 10.4), "launch": 13.5, "period": 29.5}
 # the search stops within half the largest gain step of the trim law
 TOLERANCE = 0.0075
@@ -179,7 +182,7 @@ def v2d_deck(name, vd, cm, codes, measured, hold=True):
     return {k: (values[f"dn{k}"] - values[f"up{k}"]) * 1e12 for k in measured}
 
 
-def gain_deck(name, codes):
+def gain_deck(name, codes, cm=CM):
     """Kd (ps/mV) at each code from Delta t at Vd = +50 and -50 mV, one deck a code.
 
     A code change kicks the long-L unit gates of v2d_bias, which settle over tens of ns,
@@ -187,19 +190,19 @@ def gain_deck(name, codes):
     """
     found = {}
     for code in codes:
-        dt = v2d_deck(f"{name}_{code}", [0.05, 0.05, -0.05], [CM] * 3, [code] * 3, [1, 2])
+        dt = v2d_deck(f"{name}_{code}", [0.05, 0.05, -0.05], [cm] * 3, [code] * 3, [1, 2])
         found[code] = (dt[1] - dt[2]) / 100.0
     return found
 
 
-def sweep_deck(name, code_list, points=11, settle=1):
+def sweep_deck(name, code_list, points=11, settle=1, cm=CM):
     """Delta t over +-150 mV at each code, one deck a code."""
     grid = np.linspace(-0.15, 0.15, points)
     out = {}
     for code in code_list:
         vd = [grid[0]] * settle + list(grid)
         measured = list(range(settle, settle + points))
-        dt = v2d_deck(f"{name}_{code}", vd, [CM] * len(vd), [code] * len(vd), measured, hold=False)
+        dt = v2d_deck(f"{name}_{code}", vd, [cm] * len(vd), [code] * len(vd), measured, hold=False)
         out[code] = (grid * 1e3, np.array([dt[k] for k in measured]))
     return out
 
@@ -250,6 +253,27 @@ def line_deck(name):
             "resolved": resolved, "v2d_ns": (values["up0"] - values["launch0"]) * 1e9}
 
 
+def trim(gains, delta, name, cm):
+    """The trim search on Kd x 6.25 mV / delta at this input common mode; a failed search ends the bench."""
+
+    def measure(codes):
+        new = [code for code in codes if code not in gains]
+        if new:
+            gains.update(gain_deck(name, new, cm))
+        if not all(np.isfinite(gains[code]) and gains[code] > 0 for code in codes):
+            fail("delay gain not positive at every code")
+        found = {code: gains[code] * FINE_LSB_MV / delta for code in codes}
+        log("search: " + ", ".join(f"code {c} ratio {found[c]:.4f}" for c in codes))
+        return found
+
+    try:
+        result = search(measure, 1.0, TOLERANCE)
+    except TrimSearchError as error:
+        fail(f"trim search at {cm * 1e3:.0f} mV failed: {error}")
+    log(f"trim code {result.code} at {cm * 1e3:.0f} mV")
+    return result
+
+
 def main():
     parser = argparse.ArgumentParser(description="Delay gain, trim search and linearity of the V2D.")
     parser.add_argument("--linearity-only", action="store_true",
@@ -266,27 +290,9 @@ def main():
     gains = gain_deck("gain", [] if only else [0, 1, 15, 16, 17, 30, 31])
     if not all(np.isfinite(k) and k > 0 for k in gains.values()):
         fail("delay gain not positive at every code")
-
-    # Search the trim code, reusing the codes already measured
-    def measure(codes):
-        new = [code for code in codes if code not in gains]
-        if new:
-            gains.update(gain_deck("gain", new))
-        if not all(np.isfinite(gains[code]) and gains[code] > 0 for code in codes):
-            fail("delay gain not positive at every code")
-        found = {code: gains[code] * FINE_LSB_MV / delta for code in codes}
-        log("search: " + ", ".join(f"code {c} ratio {found[c]:.4f}" for c in codes))
-        return found
-
-    try:
-        result = search(measure, 1.0, TOLERANCE)
-        trim_code = result.code
-        margin = 0 if result.at_end else min(trim_code, 31 - trim_code)
-    except TrimSearchError as error:
-        log(f"trim search failed: {error}")
-        trim_code = min(gains, key=lambda code: abs(gains[code] * FINE_LSB_MV / delta - 1.0))
-        margin = -1
-    log(f"trim code {trim_code}")
+    result = trim(gains, delta, "gain", CM)
+    trim_code = result.code
+    margin = 0 if result.at_end else min(trim_code, 31 - trim_code)
     log("Kd by code (ps/mV): " + ", ".join(f"{c}: {gains[c]:.4f}" for c in sorted(gains)))
 
     # Linearity at the trim code, and for the full set at both ends and the common-mode figure
@@ -298,7 +304,25 @@ def main():
         errors[code] = deviation / delta
         log(f"code {code}: Kd {slope:.4f} ps/mV, largest residual {deviation:.2f} ps")
 
-    print(f"err_lsb = {errors[trim_code]:.4f}")
+    # Repeat search and sweep at the common mode where the converter's subtractor settles
+    setting = converter.Setting(WORK, Path(HEADER), Path(NETLIST), VDD, os.environ.get("SIGNOFF_CORNER", "?"))
+    try:
+        converter_cm = converter.sub_levels(setting)["cm"]
+    except RuntimeError as error:
+        fail(str(error))
+    converter_gains = {}
+    converter_code = trim(converter_gains, delta, "gain_cm", converter_cm).code
+    vd_mv, dt = sweep_deck("sweep_cm", [converter_code], cm=converter_cm)[converter_code]
+    deviation, slope = max_deviation(vd_mv, dt)
+    converter_error = deviation / delta
+    log(f"converter common mode {converter_cm * 1e3:.1f} mV: code {converter_code}, Kd {slope:.4f} ps/mV, "
+        f"largest residual {deviation:.2f} ps")
+
+    print(f"err_lsb = {max(errors[trim_code], converter_error):.4f}")
+    print(f"err_lsb_600mv = {errors[trim_code]:.4f}")
+    print(f"err_lsb_converter_cm = {converter_error:.4f}")
+    print(f"converter_cm_mv = {converter_cm * 1e3:.2f}")
+    print(f"trim_code_converter_cm = {converter_code}")
     print(f"kd_ratio16 = {gains[16] * FINE_LSB_MV / delta:.4f}")
     print(f"trim_code = {trim_code}")
     print(f"trim_margin = {margin}")

@@ -34,9 +34,10 @@ XCON von 0 cparasitic C=200f
 
 * PRE and the launch edge through 50 ohm, 100 ps edges
 * PRE is high at the operating point, because the latches of the lines converge only reset.
-VPRE pre_src 0 PULSE({vdd} 0 0.05n 100p 100p 10n 20n)
+* It ends 3.1 ns before LAUNCH, as in the converter, so that its coupling has settled.
+VPRE pre_src 0 PULSE({vdd} 0 0.05n 100p 100p 20n 40n)
 RPRE pre_src pre 50
-VLA launch_src 0 PULSE(0 {vdd} 0.15n 100p 100p 10n 20n)
+VLA launch_src 0 PULSE(0 {vdd} 3.15n 100p 100p 20n 40n)
 RLA launch_src launch 50
 
 Xv2d vop von ibt launch pre up dn vdd 0 v2d
@@ -52,27 +53,28 @@ option noopiter
 
 * measure the lead of UP over DN at zero and at +50 mV of differential input
 * Each tran starts a new plot, so the results pass on in variables.
-tran 20p 1.8n
+* Run 3 ns past LAUNCH: at ss_cold a sample's DN edge came after 1.65 ns
+tran 20p 6.15n
 meas tran supply find v(vdd) at=1n
 let half = supply/2
 set level = $&half
-meas tran up_zero when v(up)=$&half rise=1
-meas tran dn_zero when v(dn)=$&half rise=1
+meas tran up_zero when v(up)=$&half rise=1 from=3.0n
+meas tran dn_zero when v(dn)=$&half rise=1 from=3.0n
 let lead = dn_zero - up_zero
 set lead_zero = $&lead
 set v2d_delay = $&up_zero
 
 alter @vop[dc] = 0.625
 alter @von[dc] = 0.575
-tran 20p 1.8n
-meas tran up_high when v(up)=$level rise=1
-meas tran dn_high when v(dn)=$level rise=1
+tran 20p 6.15n
+meas tran up_high when v(up)=$level rise=1 from=3.0n
+meas tran dn_high when v(dn)=$level rise=1 from=3.0n
 
 * refer the lead at zero to the input through the delay gain, in fine LSB (6.25 mV of residue)
 let lead_zero_ps = 1e12*($lead_zero)
 let kd_ps_per_mv = (1e12*(dn_high - up_high) - lead_zero_ps)/50
 let offset_lsb = lead_zero_ps/(6.25*kd_ps_per_mv)
-let v2d_ns = 1e9*$v2d_delay - 0.15
+let v2d_ns = 1e9*$v2d_delay - 3.15
 print offset_lsb lead_zero_ps kd_ps_per_mv v2d_ns
 .endc
 .end

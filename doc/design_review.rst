@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it and
 were given only the specification and the plan. They worked concrete cases
 through it by hand and reported each fault with its failing case. A second
-reading of the plan and the specification added cases R2-1 to R2-4. The table
+reading of the plan and the specification added cases R2-1 to R2-4, and the
+reviews of the later landings added the RV, CP, TR and TC cases. The table
 gives each case, its severity (serious: wrong codes, a lock-up, damage or a
 missed row; minor: margin or clarity), the fix that was made, and the bench,
 test or run of this project that covers it.
@@ -230,7 +231,8 @@ the sign-off run behind each row.
        245 ps steps and edge leads were 6 codes off; 37 % of the points went to
        a reset wave; the typical ramp did not finish inside CI.
      - serious
-     - PRE resets every stage and delay comparator at once; every stage ends in
+     - PRE precharges every delay comparator and pulls every stage output low
+       (the lines still reset as a wave, TR-5); every stage ends in
        a plain inverter, so its output edge is sharp; the timing logic and the
        encoder run in one Icarus co-simulation ahead of the kit-cell phase
        drivers; the solver setting is a parameter of the decks, and a collapsed
@@ -243,8 +245,9 @@ the sign-off run behind each row.
    * - RV-6
      - PRE reached no cell, and LAUNCH's falling edge reset the lines as a wave.
      - minor
-     - PRE pins on ``vdl_cell``, ``dcmp``, ``vdl`` and ``v2d``.
-     - ``startup``; every whole-converter run.
+     - PRE pins on ``vdl_cell``, ``dcmp``, ``vdl`` and ``v2d``. A stage whose
+       input is still high is not reset by PRE (TR-5).
+     - ``startup``; every whole-converter run. Open with TR-5.
    * - RV-7
      - Benches stood in for blocks: a grounded NMOS as the subtractor's load, a
        behavioural source holding the CMFB, retyped bias branches and a copied
@@ -333,3 +336,99 @@ the sign-off run behind each row.
      - Each replica input is RC-filtered (about 100 kohm of rppd and 0.5 pF,
        50 ns).
      - ``vdl_bias``; the ramp at ss_cold.
+   * - TR-1
+     - The extracted V2D's UP led by 36.7 ps at zero input at tt: PRE's Metal2
+       column couples 1.42 fF into ND and 0.66 fF into NU, and the offset deck
+       ended PRE 0.1 ns before LAUNCH where the converter ends it 3.1 ns before.
+     - serious
+     - Every V2D deck (``v2d_offset``, ``v2d_lin``) now ends PRE 3.1 ns before
+       LAUNCH. Shielding PRE and LAUNCH from both bias columns comes with the
+       redrawn V2D.
+     - ``v2d_offset``, ``v2d_lin``. Layout part open (signoff/pending,
+       ``v2d-extracted-offset``).
+   * - TR-2
+     - The V2D lines starve only falling edges; the specification's P-blocks are
+       missing.
+     - serious
+     - Not fixed yet: the rebuilt stage cell carries them.
+     - Open (signoff/pending, ``v2d-p-blocks``).
+   * - TR-3
+     - ``v2d_linearity`` 0.75 LSB at ss_cold and 0.86 at ss_cold_rcfast, from the
+       lines' 1/I cubic.
+     - serious
+     - Not fixed yet: a pedestal current in both lines and the replica.
+     - ``v2d_lin`` at every corner; open (``v2d_linearity`` in signoff/pending).
+   * - TR-4
+     - Under mismatch the vernier step's sigma is 7 to 15 ps on a step of 6 to
+       10 ps, so the fine thresholds walk by several LSB.
+     - serious
+     - Not fixed yet (the split and device areas of the rebuilt stage). The
+       model draws every measured mismatch into 30 fixed-seed dies, so its
+       SNDR shows the effect.
+     - ``vdl_mismatch``; ``model`` (``sndr_dies_median_db``,
+       ``sndr_dies_worst_db``, project rows in signoff/pending).
+   * - TR-5
+     - PRE does not reset a stage whose input is high: eight stages at tt fell
+       as a wave, 85 ps a stage.
+     - serious
+     - Stated in the README and ``doc/notes/vdl-pre-wave.md``. A PRE device on
+       every starved node comes with the rebuilt stage.
+     - Open (signoff/pending, ``pre-reset``).
+   * - TR-6
+     - The shared bias diodes give a common step error sigma of 92 %, past the
+       trim range.
+     - serious
+     - Not fixed yet (matched finger diodes and the wider split). The model's
+       dies draw the common part once a die and trim each die as the converter
+       does.
+     - ``vdl_mismatch``; ``model``'s dies.
+   * - TR-7
+     - ``startup`` could not fail on the common mode: the run ended at 1,100 ns
+       and settling was judged against the last of 16 conversions.
+     - serious
+     - The run is 1,650 ns (28 conversions), and ``ready_ns`` fails unless the
+       last three conversions agree within 2 mV in common mode and boost.
+     - Row ``startup`` (``cm_last3_spread_mv``, ``boost_last3_spread_mv``).
+   * - TR-8
+     - The ramp-after-trim rows are missed, not only kept out of CI, on circuits
+       five trim codes from today's; tt after trim never ran.
+     - serious
+     - signoff/pending leads each ramp row with its missed figure and the commit
+       it came from, and says that tt after trim has not run.
+     - signoff/pending; the ramp after trim joins CI with the rebuilt fine
+       converter.
+   * - TR-9
+     - ``v2d_lin`` judged linearity at 600 mV and its own trim code, while the
+       converter runs at 618 to 639 mV.
+     - minor
+     - ``v2d_lin`` also searches the trim and sweeps at the common mode where
+       the subtractor settles at its corner (``sub_levels``), and ``err_lsb`` is
+       the larger of the two sweeps.
+     - ``v2d_lin`` (``err_lsb_converter_cm``, ``converter_cm_mv``).
+   * - TR-10
+     - ``endpoint_inl`` read 0 for stuck codes and passed half gain; an inverted
+       preamp sign put the coarse edge silently at a bin end.
+     - minor
+     - The endpoint slope must lie within 0.8 to 1.25 codes per LSB; a preamp
+       sign that contradicts the coarse decision fails.
+     - ``tests/test_transfer.py``.
+   * - TR-11
+     - A failed trim search still printed ``err_lsb``; ``dcmp_offset`` bracketed
+       only 16 ps; ``v2d_offset`` lost DN edges at ss_cold in its 1.8 ns run.
+     - minor
+     - A failed search ends ``v2d_lin`` with an error; ``dcmp_offset`` brackets
+       40 ps either side and gives no figure when the decision never changes;
+       ``v2d_offset`` runs 3 ns past LAUNCH.
+     - ``v2d_lin``, ``dcmp_offset``, ``v2d_offset``.
+   * - TR-12
+     - ``converter.py`` cached the subtractor's settled levels in the run folder.
+     - minor
+     - The levels are computed in every run.
+     - ``benches/converter.py``.
+   * - TR-13
+     - ``make setup`` did not install klayout; the apt fallback's pip refuses
+       packages; the README did not list the tools.
+     - minor
+     - ``make setup`` installs klayout; the fallback makes a virtual
+       environment; the README lists the tools.
+     - ``.ci/run`` on a clean clone.

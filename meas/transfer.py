@@ -37,17 +37,29 @@ def _finite(values, what):
             raise TransferError(f"{what} holds {value!r}")
 
 
-def endpoint_inl(vins, codes):
-    """Largest |code - line through the first and last points|, in LSB."""
+# endpoint slopes, in codes per LSB, that a converter before trim can have
+SLOPE_RANGE = (0.8, 1.25)
+
+
+def endpoint_inl(vins, codes, lsb):
+    """Largest |code - line through the first and last points|, in LSB.
+
+    The fit takes out gain and offset, so a converter stuck on one code or at half gain would read small:
+    the endpoint slope must lie within SLOPE_RANGE codes per LSB.
+    """
     if len(vins) != len(codes):
         raise TransferError(f"{len(vins)} inputs against {len(codes)} codes")
     if len(vins) < 3:
         raise TransferError("an endpoint fit needs three points or more")
+    if not lsb > 0:
+        raise TransferError("the LSB must be positive")
     _finite(vins, "inputs")
     _finite(codes, "codes")
     if any(b <= a for a, b in zip(vins, vins[1:])):
         raise TransferError("inputs do not rise")
     slope = (codes[-1] - codes[0]) / (vins[-1] - vins[0])
+    if not SLOPE_RANGE[0] <= slope * lsb <= SLOPE_RANGE[1]:
+        raise TransferError(f"the endpoint slope is {slope * lsb:.3f} codes per LSB, outside {SLOPE_RANGE}")
     return max(abs(code - (codes[0] + slope * (vin - vins[0]))) for vin, code in zip(vins, codes))
 
 
@@ -79,6 +91,9 @@ def _threshold(low, high):
         raise TransferError(f"no preamp output of comparator {index}")
     below, above = low.preamp[index], high.preamp[index]
     _finite([below, above], "preamp outputs")
+    if below > 0 > above:
+        raise TransferError(f"comparator {index}'s preamp reads {below:+.4g} in the lower bin and {above:+.4g} in the "
+                            "upper one: its sign contradicts the coarse decision")
     if below < 0 < above:
         return low.vin + (high.vin - low.vin) * (-below) / (above - below)
     # the latch overruled its preamp: the switching point lies at one end

@@ -47,7 +47,7 @@ def test_ideal_ramp_reads_zero():
     assert found.missing == [] and found.down_steps == 0 and found.mismatches == []
     assert min(found.dnl) == 113 and max(found.dnl) == 142
     runs = ramp()
-    assert endpoint_inl([one.vin for one in runs], [one.code for one in runs]) == pytest.approx(0, abs=1e-9)
+    assert endpoint_inl([one.vin for one in runs], [one.code for one in runs], LSB) == pytest.approx(0, abs=1e-9)
 
 
 def test_gain_error_at_the_coarse_step():
@@ -121,25 +121,51 @@ def test_garbled_ramp_fails():
 def test_endpoint_inl_known_answers():
     vins = [0.1 * n for n in range(10)]
     codes = [2 * n for n in range(10)]
-    assert endpoint_inl(vins, codes) == pytest.approx(0, abs=1e-9)
+    assert endpoint_inl(vins, codes, 0.05) == pytest.approx(0, abs=1e-9)
     bumped = list(codes)
     bumped[4] += 1
-    assert endpoint_inl(vins, bumped) == pytest.approx(1.0)
+    assert endpoint_inl(vins, bumped, 0.05) == pytest.approx(1.0)
     bumped[7] -= 1.5
-    assert endpoint_inl(vins, bumped) == pytest.approx(1.5)
+    assert endpoint_inl(vins, bumped, 0.05) == pytest.approx(1.5)
     bumped[4] += 1.5
-    assert endpoint_inl(vins, bumped) == pytest.approx(2.5)
+    assert endpoint_inl(vins, bumped, 0.05) == pytest.approx(2.5)
+
+
+def test_endpoint_inl_bounds_the_slope():
+    vins = [0.2 + (code + 0.5) * LSB for code in range(112, 144)]
+    codes = list(range(112, 144))
+    assert endpoint_inl(vins, [code + 0.3 for code in codes], LSB) == pytest.approx(0, abs=1e-9)
+    assert endpoint_inl(vins, [round(112 + 0.9 * n) for n in range(32)], LSB) < 1
+    # stuck on one code, half gain and double gain each read zero after a fit, so they fail
+    for wrong in ([127] * 32, [112 + n // 2 for n in range(32)], [112 + 2 * n for n in range(32)]):
+        with pytest.raises(TransferError):
+            endpoint_inl(vins, wrong, LSB)
+    with pytest.raises(TransferError):
+        endpoint_inl(vins, codes, 0.0)
 
 
 def test_endpoint_inl_garbled():
     with pytest.raises(TransferError):
-        endpoint_inl([0.1, 0.2, 0.3], [1, 2])
+        endpoint_inl([0.1, 0.2, 0.3], [1, 2], 0.1)
     with pytest.raises(TransferError):
-        endpoint_inl([0.1, 0.2, 0.3], [1, float("nan"), 3])
+        endpoint_inl([0.1, 0.2, 0.3], [1, float("nan"), 3], 0.1)
     with pytest.raises(TransferError):
-        endpoint_inl([0.3, 0.2, 0.1], [1, 2, 3])
+        endpoint_inl([0.3, 0.2, 0.1], [1, 2, 3], 0.1)
     with pytest.raises(TransferError):
-        endpoint_inl([], [])
+        endpoint_inl([], [], 0.1)
+
+
+def test_inverted_preamp_sign_fails():
+    runs = ramp()
+    for one in runs:
+        one.preamp[3] = -one.preamp[3]
+    with pytest.raises(TransferError):
+        located_transfer(runs, LSB)
+    # the latch overruling a preamp that stays on one side is allowed: the edge lies at a bin end
+    runs = ramp()
+    for one in runs:
+        one.preamp[3] = abs(one.preamp[3]) + 1e-3
+    located_transfer(runs, LSB)
 
 
 def test_average_power():
