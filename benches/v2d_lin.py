@@ -6,6 +6,8 @@ import os
 import re
 import subprocess
 import sys
+import threading
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 import numpy as np
@@ -45,6 +47,8 @@ LINE_STEP = 10e-12
 # part of the deck, so the sweep and line decks keep their fixed steps.
 HELD_STEP = V2D_STEP / 2
 FREE_STEP = 50e-12
+# ngspice runs side by side, one thread each
+RUNS = threading.Semaphore(4)
 
 
 def log(text):
@@ -140,8 +144,9 @@ def control(stop, measures, step):
 def run(name, lines, expected):
     path = WORK / f"{name}.sp"
     path.write_text(f"* v2d_lin: {name}\n" + "\n".join(lines) + "\n")
-    log(f"running {name}")
-    done = subprocess.run(["ngspice", "-b", path.name], cwd=WORK, capture_output=True, text=True)
+    with RUNS:
+        log(f"running {name}")
+        done = subprocess.run(["ngspice", "-b", path.name], cwd=WORK, capture_output=True, text=True)
     (WORK / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode != 0:
         fail(f"{name}: ngspice exited {done.returncode}")
@@ -188,11 +193,14 @@ def gain_deck(name, codes, cm=CM):
     A code change kicks the long-L unit gates of v2d_bias, which settle over tens of ns,
     so each code starts from its own operating point.
     """
-    found = {}
-    for code in codes:
+    def one(code):
         dt = v2d_deck(f"{name}_{code}", [0.05, 0.05, -0.05], [cm] * 3, [code] * 3, [1, 2])
-        found[code] = (dt[1] - dt[2]) / 100.0
-    return found
+        return (dt[1] - dt[2]) / 100.0
+
+    if not codes:
+        return {}
+    with ThreadPoolExecutor(len(codes)) as pool:
+        return dict(zip(codes, pool.map(one, codes)))
 
 
 def sweep_deck(name, code_list, points=11, settle=1, cm=CM):
@@ -282,38 +290,54 @@ def main():
     only = parser.parse_args().linearity_only
     WORK.mkdir(parents=True, exist_ok=True)
 
-    # Run the line and, for the full set, the gain near both ends and the centre of the trim range
-    line = line_deck("line")
+    # Run the line, the subtractor's settled common mode and, for the full set, the gain near both
+    # ends of the trim range, side by side. Both searches start at codes 16 and 24.
+    setting = converter.Setting(WORK, Path(HEADER), Path(NETLIST), VDD, os.environ.get("SIGNOFF_CORNER", "?"))
+
+    def converter_start():
+        try:
+            level = converter.sub_levels(setting)["cm"]
+        except RuntimeError as error:
+            fail(str(error))
+        return level, gain_deck("gain_cm", [16, 24], level)
+
+    with ThreadPoolExecutor(3) as pool:
+        line_job = pool.submit(line_deck, "line")
+        converter_job = pool.submit(converter_start)
+        gains_job = pool.submit(gain_deck, "gain", [16, 24] if only else [0, 1, 15, 16, 17, 24, 30, 31])
+        line = line_job.result()
+        converter_cm, converter_gains = converter_job.result()
+        gains = gains_job.result()
     delta = line["delta"]
     log(f"delta {delta:.2f} ps, lead {line['lead_step']:.2f} ps a stage, T0 {line['t0']:.1f} ps, "
         f"F at zero {line['f_zero']}, V2D {line['v2d_ns']:.2f} ns, resolved at {line['resolved']:.2f} ns")
-    gains = gain_deck("gain", [] if only else [0, 1, 15, 16, 17, 30, 31])
     if not all(np.isfinite(k) and k > 0 for k in gains.values()):
         fail("delay gain not positive at every code")
-    result = trim(gains, delta, "gain", CM)
+
+    # Search the trim at 600 mV and at the converter's common mode
+    with ThreadPoolExecutor(2) as pool:
+        own_job = pool.submit(trim, gains, delta, "gain", CM)
+        converter_job = pool.submit(trim, converter_gains, delta, "gain_cm", converter_cm)
+        result, converter_code = own_job.result(), converter_job.result().code
     trim_code = result.code
     margin = 0 if result.at_end else min(trim_code, 31 - trim_code)
     log("Kd by code (ps/mV): " + ", ".join(f"{c}: {gains[c]:.4f}" for c in sorted(gains)))
 
-    # Linearity at the trim code, and for the full set at both ends and the common-mode figure
-    sweeps = sweep_deck("sweep", [trim_code] if only else [trim_code, 0, 31])
-    cm_lead = None if only else common_mode_deck("common_mode", trim_code)
+    # Sweep at each trim code, and for the full set at both ends with the common-mode figure
+    codes = list(dict.fromkeys([trim_code] if only else [trim_code, 0, 31]))
+    with ThreadPoolExecutor(len(codes) + 2) as pool:
+        sweep_jobs = {code: pool.submit(sweep_deck, "sweep", [code]) for code in codes}
+        converter_job = pool.submit(sweep_deck, "sweep_cm", [converter_code], cm=converter_cm)
+        common_job = None if only else pool.submit(common_mode_deck, "common_mode", trim_code)
+        sweeps = {code: job.result()[code] for code, job in sweep_jobs.items()}
+        converter_sweep = converter_job.result()[converter_code]
+        cm_lead = common_job.result() if common_job else None
     errors = {}
     for code, (vd_mv, dt) in sweeps.items():
         deviation, slope = max_deviation(vd_mv, dt)
         errors[code] = deviation / delta
         log(f"code {code}: Kd {slope:.4f} ps/mV, largest residual {deviation:.2f} ps")
-
-    # Repeat search and sweep at the common mode where the converter's subtractor settles
-    setting = converter.Setting(WORK, Path(HEADER), Path(NETLIST), VDD, os.environ.get("SIGNOFF_CORNER", "?"))
-    try:
-        converter_cm = converter.sub_levels(setting)["cm"]
-    except RuntimeError as error:
-        fail(str(error))
-    converter_gains = {}
-    converter_code = trim(converter_gains, delta, "gain_cm", converter_cm).code
-    vd_mv, dt = sweep_deck("sweep_cm", [converter_code], cm=converter_cm)[converter_code]
-    deviation, slope = max_deviation(vd_mv, dt)
+    deviation, slope = max_deviation(*converter_sweep)
     converter_error = deviation / delta
     log(f"converter common mode {converter_cm * 1e3:.1f} mV: code {converter_code}, Kd {slope:.4f} ps/mV, "
         f"largest residual {deviation:.2f} ps")

@@ -25,6 +25,14 @@ estimates are the extracted values of the same stage in the drawn V2D, so the
 two lines and the vernier see the same loads. The layout is described in
 doc/v2d-layout.md.
 
+A real-number, timed SystemVerilog model (model/) runs the same timing logic
+and encoder RTL as the transistor converter. Its parameters come from block
+simulations that its bench makes at the same corner, and it shows what
+comparator offsets, the vernier's step mismatch and the V2D offset do to the
+whole converter over 30 fixed-seed dies. The timing logic and encoder go
+through the kit's stock OpenROAD flow (flow/). The datasheet is
+doc/datasheet.md.
+
 ## Block diagram
 
 ```
@@ -112,44 +120,65 @@ rows, with their reasons, are in signoff/pending.
 | VIN | in | input, 0.2 to 1.0 V single-ended (LSB 3.125 mV) |
 | VREFP, VREFN | in | ladder references, 1.0 V and 0.2 V |
 | IBIAS | in | 10 uA into the IP |
-| CLK | in | 8 x fs (160 MHz for 20 MS/s), 50 % duty |
-| RST_N | in | asynchronous reset of the timing logic and encoder, active low |
-| MODE | in | 0: 20 MS/s schedule (MODE = 1 has no schedule of its own yet) |
+| CLK | in | 8 x fs (160 MHz for 20 MS/s, 320 MHz for 40 MS/s), 50 % duty |
+| RST_N | in | asynchronous reset of the timing logic and encoder, active low; may be released at any phase of CLK |
+| MODE | in | 0: 20 MS/s from a 160 MHz CLK; 1: 40 MS/s from a 320 MHz CLK; taken at the CLK edge that starts a conversion, steady from 1 ns before to 0.5 ns after it |
 | TRIM[4:0] | in | static V2D bias trim; 10000 is the code before trim |
 | D[7:0] | out | output code, valid while DV is high |
 | OVR | out | D was clamped to 0 or 255 |
-| DV | out | one CLK cycle a conversion |
+| DV | out | one CLK cycle a conversion; the first DV after reset carries no sample |
 | CT[6:0], FT[47:0], CAPC, CAPF | out of the analog top | thermometer codes and their capture strobes, into adc_encoder |
 | VDD, VSS | supply | 1.08 to 1.32 V |
 
 ## Conversion timing
 
-The conversion takes 50 ns (eight CLK cycles). Times are from the start of track.
+A conversion takes eight CLK cycles: 50 ns at MODE = 0 and 25 ns at MODE = 1.
+Times are from the start of track.
 
-| t (ns) | event |
-|---|---|
-| 0 | track: sampling switch on, comparator and subtractor caps on VIN, subtractor in reset |
-| 9.4 | sample: comparator-side and subtractor reset switches open (PHE), then the sampling switch (PHS, a delay gate later) |
-| 10.2 | comparator caps move to their ladder taps (PHR) |
-| 15.6 | latch strobe (STB); decisions held until the next track |
-| 18.75 | DAC enable (EN): the selected odd tap drives the sampled node |
-| 25.0 | LAUNCH falls; PRE clears every stage of the V2D lines and the vernier, and precharges every delay comparator, at once |
-| 34.4 | PRE ends |
-| 37.5 | LAUNCH rises: both V2D edges start |
-| 43.75 | CT captured by the encoder (CAPC) |
-| 56.25 | FT captured (CAPF), D registered; DV high for one CLK cycle |
+| event | MODE = 0 (ns) | MODE = 1 (ns) |
+|---|---|---|
+| track: sampling switch on, comparator and subtractor caps on VIN, subtractor in reset | 0 | 0 |
+| sample: comparator-side and subtractor reset switches open (PHE), then the sampling switch (PHS, a delay gate later) | 9.4 | 3.1 |
+| comparator caps move to their ladder taps (PHR) | 10.2 | 3.9 |
+| latch strobe (STB); decisions held until the next track | 15.6 | 6.25 |
+| DAC enable (EN): the selected odd tap drives the sampled node | 18.75 | 9.4 |
+| LAUNCH falls and PRE starts | 25.0 | 17.2 |
+| PRE ends | 34.4 | 20.3 |
+| LAUNCH rises: both V2D edges start | 37.5 | 21.9 |
+| CT captured by the encoder (CAPC) | 43.75 | 18.75 |
+| FT captured (CAPF), D registered; DV high for one CLK cycle | 56.25 | 40.6 |
+
+D is registered 46.9 ns after its sample at MODE = 0 (37.5 ns at MODE = 1),
+during the next conversion. A change of MODE takes effect at the next
+conversion boundary, and the conversion in progress ends on its old schedule.
+After a change from 1 to 0 the last 40 MS/s conversion has only 9.4 ns from
+launch to capture, so at ss_cold its code can be lost
+(doc/notes/logic-mode40.md).
+
+PRE precharges every delay comparator and pulls every stage output of the V2D
+lines and the vernier low, at once. It does not reach a stage's starved node,
+so a stage whose input is still high keeps its output up until that input
+falls: the lines clear as a wave that follows LAUNCH's fall, about 85 ps a
+stage at tt (eight vernier stages simulated at tt, doc/notes/vdl-pre-wave.md),
+and are clear well before LAUNCH rises. A PRE device on every starved node is
+open in signoff/pending.
 
 ## Using it
 
-The project needs `signoff`, the sign-off command installed on this machine. Only
-a run whose last line is SIGNOFF PASS is signed off; SIGNOFF OPEN means that every
-failing item is listed in signoff/pending.
+The project needs these tools on the machine: GNU make, Python 3 with pip (or
+python3-venv), ngspice 45, xschem, Magic, netgen, KLayout, Yosys (with its
+built-in read_slang), Icarus Verilog, OpenROAD with the stock flow in
+$FLOW_HOME, the IHP SG13G2 kit in $PDK_ROOT, and `signoff`, the sign-off command
+installed on this machine. `make setup` installs the Python packages (pytest,
+numpy, klayout, matplotlib). Only a run whose last line is SIGNOFF PASS is
+signed off; SIGNOFF OPEN means that every failing item is listed in
+signoff/pending.
 
 On a fresh machine two commands do the set-up and the work:
 
 ```
-make convert    # installs numpy, builds everything, draws and extracts the V2D, converts codes 127 and 128 at the typical corner (10 to 30 minutes on 2 cores)
-make test       # installs the Python packages, builds, and runs the tests of the measurement code and the converter reader
+make convert    # installs the Python packages, builds everything, draws and extracts the V2D, converts codes 127 and 128 at the typical corner (10 to 30 minutes on 2 cores)
+make test       # installs the Python packages, builds, and runs the tests of the measurement code, the model, the converter reader and the views
 ```
 
 `make convert` prints each conversion with its ideal code and error, ends with a
@@ -166,6 +195,11 @@ minutes, while the sign-off run below shared the machine.
 | `make reference` | the CI solver setting against a tight reference at tt, ss_cold and ff_hot | about 1 hour a corner |
 | `make ramp-corners` | the ramp after trim at every corner (benches/long/long.toml), too long for CI | several hours |
 | `make signoff` | `signoff run` on signoff/adc.toml and signoff/v2d.toml | about 75 minutes |
+| `make model-check` | compiles the model and converts every code centre of the ideal die | seconds |
+| `make logic-bench` | the logic's self-checking bench and reset test around the model | under a minute |
+| `make flow` | adc_timing and adc_encoder through the stock OpenROAD flow, with the slacks | about 5 minutes |
+| `make views` | the prefixed netlist and the xschem symbols for integration (build/views) | seconds |
+| `make datasheet RUN=DIR` | doc/datasheet.md and its plots from the sign-off run in DIR/build | a minute |
 
 CI (.ci/run) installs what it needs, runs `make test` and `make layout`, then
 both sign-off configurations side by side, and prints signoff/pending.
