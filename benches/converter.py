@@ -3,6 +3,7 @@
 import os
 import subprocess
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -36,8 +37,8 @@ WARM_UP = 1
 # the converter under the top, as the whole-converter decks instance it
 CORE = "xdut.xcore."
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-LEVELS = ["spice/phases.spice", "spice/cmp.spice", "spice/sub.spice", "spice/vdl.spice", "spice/miyo_core.spice",
-          "spice/miyo_vernier.spice"]
+LEVELS = ["spice/phases.spice", "spice/cmp.spice", "spice/flash.spice", "spice/sub.spice", "spice/vdl.spice",
+          "spice/miyo_core.spice", "spice/miyo_vernier.spice"]
 # corners of the runs outside signoff: MOS, resistor and capacitor, diode, temperature, supply
 STANDALONE_CORNERS = {"tt": ("tt", "typ", "tt", 27, 1.2), "ss_cold": ("ss", "wcs", "ss", -40, 1.08),
                       "ff_hot": ("ff", "bcs", "ff", 105, 1.32)}
@@ -271,16 +272,27 @@ SETTLE_FRAMES = 12
 SETTLED_MV = 1.0
 
 
+# the settled levels of each run, found once and shared by its decks
+_SETTLED = {}
+_SETTLED_LOCK = threading.Lock()
+
+
 def sub_levels(setting):
     """CMC and the output common mode where the subtractor's loop settles in amplify, at this corner.
 
     A short run of the sampling switch, DAC, subtractor and its V2D load at the chain's phases, from
-    the bias levels' guess; the last two conversions must agree within SETTLED_MV. Read once a folder.
+    the bias levels' guess; the last two conversions must agree within SETTLED_MV. Every run finds its
+    own levels, so a changed circuit never starts from old ones.
     """
+    key = (str(setting.folder), str(setting.header), str(setting.netlist))
+    with _SETTLED_LOCK:
+        if key not in _SETTLED:
+            _SETTLED[key] = _settle(setting)
+        return dict(_SETTLED[key])
+
+
+def _settle(setting):
     folder = setting.folder
-    saved = folder / "sub_levels.txt"
-    if saved.exists():
-        return {key: float(value) for key, value in (line.split() for line in saved.read_text().split("\n") if line)}
     levels = bias_levels(setting)
     frames = SETTLE_FRAMES
     lines = ["* sub levels: the subtractor's common-mode loop over a run of conversions",
@@ -327,7 +339,6 @@ def sub_levels(setting):
         raise RuntimeError(f"sub levels: the common-mode loop still moved {moved:.2f} mV in the last conversion; "
                            f"see {folder / 'sub_levels.log'}")
     found = {"cmc": values["cmc1"], "cm": cm[1]}
-    saved.write_text("".join(f"{key} {value:.6f}\n" for key, value in found.items()))
     say(f"sub levels: CMC {found['cmc']:.4f} V, output common mode {found['cm']:.4f} V, last change {moved:.3f} mV")
     return found
 
@@ -410,7 +421,7 @@ def line_nodes(stage):
 
 
 def preamp_nodes(index):
-    return f"{CORE}xcmp{index}.op", f"{CORE}xcmp{index}.on"
+    return f"{CORE}xflash.xcmp{index}.op", f"{CORE}xflash.xcmp{index}.on"
 
 
 def analysis_nodes():

@@ -1,12 +1,17 @@
 """Ramp of 32 conversions at 1 LSB steps on the code centres 112 to 143, around the coarse step at 0.6 V."""
 
 import argparse
+import json
 import sys
 import threading
+from pathlib import Path
 
 import converter as run
 from meas.transfer import TransferError, average_power, endpoint_inl, located_transfer
 from meas.trimsearch import TrimSearchError, search
+
+sys.path.insert(0, str(run.ROOT / "benches" / "blocks"))
+import blockruns  # noqa: E402
 
 CODES = list(range(112, 144))
 TARGET_STEP = 32.0
@@ -83,6 +88,64 @@ def check_codes(found):
     print(f"every code is within 1 LSB (worst {worst} LSB over {len(found)} conversions)")
 
 
+class ModelBlocks(threading.Thread):
+    """The model's nominal block runs at this corner, beside the conversions."""
+
+    def __init__(self, setting):
+        super().__init__(name="model blocks", daemon=True)
+        self.setting = blockruns.Setting(setting.folder, setting.header, setting.netlist, setting.vdd, setting.corner)
+        self.stats, self.error = None, None
+
+    def run(self):
+        try:
+            self.stats = blockruns.measure(self.setting, samples=0, with_noise=False)
+        except (blockruns.BlockRunError, ValueError, OSError) as error:
+            self.error = error
+
+
+def model_codes(blocks, vins, trim):
+    """The model's code for each input on the nominal die of this corner's block runs."""
+    import model
+
+    blocks.join()
+    if blocks.error:
+        sys.exit(f"ramp: a block run of the model failed: {blocks.error}")
+    folder = blocks.setting.folder
+    path = folder / "model_stats.json"
+    path.write_text(json.dumps(blocks.stats, indent=1) + "\n")
+    try:
+        die = model.nominal_die(model.Statistics.read(path))
+        return model.simulate(die, vins, trim, folder / "model")
+    except (model.ModelRunError, model.StatisticsError) as error:
+        sys.exit(f"ramp: the model run failed: {error}")
+
+
+def read_codes(path):
+    """Transistor conversions from a file of 'vin code' lines, for a run of the model part alone."""
+    found = []
+    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+        words = line.split()
+        try:
+            if len(words) != 2:
+                raise ValueError(line)
+            found.append((float(words[0]), int(words[1])))
+        except ValueError:
+            sys.exit(f"ramp: {path} line {number} is not 'vin code': {line!r}")
+    if not found:
+        sys.exit(f"ramp: {path} holds no conversion")
+    return found
+
+
+def compare_with_model(blocks, conversions, trim):
+    """Print the largest difference between the model's and the transistors' codes on the same inputs."""
+    vins = [vin for vin, _ in conversions]
+    codes = model_codes(blocks, vins, trim)
+    errors = [model_code - code for model_code, (_, code) in zip(codes, conversions)]
+    for (vin, code), model_code in zip(conversions, codes):
+        run.say(f"vin {vin:.6f} V: transistors {code}, model {model_code}")
+    print(f"model_err_lsb = {max(abs(error) for error in errors)}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--trim", type=int, help="a fixed trim code (16 is the code before trim)")
@@ -93,10 +156,26 @@ def main():
                         help="a shorter ramp, for a quick look")
     parser.add_argument("--check", action="store_true",
                         help="print the codes and whether each is within 1 LSB, without the ramp's figures")
+    parser.add_argument("--model-only", metavar="FILE",
+                        help="compare the model with transistor codes from FILE ('vin code' lines) and run no conversion")
     args = parser.parse_args()
     setting = run.Setting.from_environment()
     if args.search == (args.trim is not None):
         sys.exit("ramp: give either --trim CODE or --search")
+
+    # The model's block runs start beside the conversions at a fixed trim. Both read the subtractor's
+    # settled levels from the same folder, so they are found first, once.
+    blocks = None
+    if args.trim is not None and not args.check:
+        if not args.model_only:
+            run.sub_levels(setting)
+        blocks = ModelBlocks(setting)
+        blocks.start()
+    if args.model_only:
+        if blocks is None:
+            sys.exit("ramp: --model-only needs --trim CODE")
+        compare_with_model(blocks, read_codes(args.model_only), args.trim)
+        return
 
     # Trim
     if args.search:
@@ -123,7 +202,7 @@ def main():
     # Figures
     codes = [one.code for one in found]
     try:
-        inl = endpoint_inl([one.vin for one in found], codes)
+        inl = endpoint_inl([one.vin for one in found], codes, run.LSB)
         located = located_transfer(found, run.LSB)
     except TransferError as error:
         sys.exit(f"ramp: {error}")
@@ -134,6 +213,8 @@ def main():
     print(f"nonmonotonic = {located.down_steps}")
     print(f"code_mismatches = {len(located.mismatches)}")
     print(f"power_mw = {power * 1e3:.4f}")
+    if blocks is not None:
+        compare_with_model(blocks, [(one.vin, one.code) for one in found], trim)
     for vin, code, where in located.mismatches:
         run.say(f"mismatch: vin {vin:.6f} V gave {code}, the located transfer says {where:.3f}")
     for code, value in sorted(located.dnl.items()):

@@ -341,11 +341,13 @@ the sign-off run behind each row.
        column couples 1.42 fF into ND and 0.66 fF into NU, and the offset deck
        ended PRE 0.1 ns before LAUNCH where the converter ends it 3.1 ns before.
      - serious
-     - Every V2D deck (``v2d_offset``, ``v2d_lin``) now ends PRE 3.1 ns before
-       LAUNCH. Shielding PRE and LAUNCH from both bias columns comes with the
-       redrawn V2D.
-     - ``v2d_offset``, ``v2d_lin``. Layout part open (signoff/pending,
-       ``v2d-extracted-offset``).
+     - Every deck of the lines (``v2d_offset``, ``v2d_lin``, ``vdl_mismatch``,
+       ``dcmp_offset`` and the model's block decks) now ends PRE 3.1 ns before
+       the edges start; the extracted V2D's lead at zero input then reads
+       3.3 ps at tt. Shielding PRE and LAUNCH from both bias columns comes with
+       the redrawn V2D.
+     - ``v2d_offset``, ``v2d_lin``, ``vdl_mismatch``, ``dcmp_offset``. Layout
+       part open (signoff/pending, ``v2d-extracted-offset``).
    * - TR-2
      - The V2D lines starve only falling edges; the specification's P-blocks are
        missing.

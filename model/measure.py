@@ -24,9 +24,10 @@ TRIM_TOLERANCE = 0.25
 TRIM_DITHER = 32
 FORCED_THRESHOLD_V = 10.0
 
-# Full-range ramp: 4 LSB past each end, its points half a step off the ideal transitions
-RAMP_START_V = 0.2 - 4 * LSB
-RAMP_CODES = 264
+# Full-range ramp: 24 LSB past each end, its points half a step off the ideal transitions. A die's
+# offsets (the V2D's alone has a sigma of several LSB) can move the end transitions well past 4 LSB.
+RAMP_START_V = 0.2 - 24 * LSB
+RAMP_CODES = 304
 
 
 def _forced(die, coarse):

@@ -10,14 +10,8 @@ Xladder VREFP VREFN T1 T2 T3 T4 T5 T6 T7 T8 T9 T10 T11 T12 T13 T14 T15 ladder
 Xsample VIN VS PHS VDD VSS bootsw
 XWVS VS VSS cparasitic C=40f
 
-* coarse comparators at T2, T4 ... T14
-Xcmp0 VS T2 CT0 CTB0 PHS PHE PHR STB VCM VBN VDD VSS cmp
-Xcmp1 VS T4 CT1 CTB1 PHS PHE PHR STB VCM VBN VDD VSS cmp
-Xcmp2 VS T6 CT2 CTB2 PHS PHE PHR STB VCM VBN VDD VSS cmp
-Xcmp3 VS T8 CT3 CTB3 PHS PHE PHR STB VCM VBN VDD VSS cmp
-Xcmp4 VS T10 CT4 CTB4 PHS PHE PHR STB VCM VBN VDD VSS cmp
-Xcmp5 VS T12 CT5 CTB5 PHS PHE PHR STB VCM VBN VDD VSS cmp
-Xcmp6 VS T14 CT6 CTB6 PHS PHE PHR STB VCM VBN VDD VSS cmp
+* coarse comparators
+Xflash VS T2 T4 T6 T8 T10 T12 T14 CT0 CT1 CT2 CT3 CT4 CT5 CT6 PHS PHE PHR STB VCM VBN VDD VSS flash
 
 * DAC tap onto the sampled node
 Xdac CT0 CT1 CT2 CT3 CT4 CT5 CT6 EN T1 T3 T5 T7 T9 T11 T13 T15 VS VDD VSS dac_sel

@@ -63,8 +63,8 @@ def write(path):
 
     # preamp outputs, constant
     for k, value in enumerate(PREAMP):
-        vectors[f"v({CORE}xcmp{k}.op)"] = np.full(len(times), 0.6 + value / 2)
-        vectors[f"v({CORE}xcmp{k}.on)"] = np.full(len(times), 0.6 - value / 2)
+        vectors[f"v({CORE}xflash.xcmp{k}.op)"] = np.full(len(times), 0.6 + value / 2)
+        vectors[f"v({CORE}xflash.xcmp{k}.on)"] = np.full(len(times), 0.6 - value / 2)
 
     names = list(vectors)
     header = ["Title: synthetic converter waveforms", "Date: none", "Plotname: Transient Analysis", "Flags: real",
