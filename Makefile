@@ -7,7 +7,7 @@ BUILD    := build
 LEAVES   := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS := $(LEAVES:%=$(BUILD)/xschem/%.spice)
 
-.PHONY: all netlists rtl setup test convert reference ramp ramp-corners signoff extract clean
+.PHONY: all netlists rtl setup test convert reference ramp ramp-corners v2d-gain signoff extract clean
 
 all: netlists rtl
 
@@ -67,6 +67,12 @@ RAMP_CORNERS ?= tt ss_cold ff_hot
 ramp-corners: all layout
 	for corner in $(RAMP_CORNERS); do \
 	    signoff sim benches/long/long.toml ramp --corner $$corner --out $(BUILD)/long/$$corner || exit 1; \
+	done
+
+# the V2D's gain over the whole trim range at every corner, outside CI
+v2d-gain: all layout
+	for corner in $(RAMP_CORNERS); do \
+	    signoff sim benches/long/long.toml v2d_gain --corner $$corner --out $(BUILD)/long/v2d_gain_$$corner || exit 1; \
 	done
 
 signoff: all layout

@@ -15,12 +15,11 @@ Xreplica vbp t7 t8 t9 t10 vbns vbnf vbnl vbnh vdd 0 vdl_bias
 
 * PRE, and the UP and DN edges through 50 ohm, 100 ps edges
 * PRE is high at the operating point, because the latches of the line converge only reset.
-* It ends 3.1 ns before the edges, as in the converter.
-VPRE pre_src 0 PULSE({vdd} 0 0.05n 100p 100p 20n 40n)
+VPRE pre_src 0 PULSE({vdd} 0 0.05n 100p 100p 10n 20n)
 RPRE pre_src pre 50
-VUP up_src 0 PULSE(0 {vdd} 3.15n 100p 100p 20n 40n)
+VUP up_src 0 PULSE(0 {vdd} 0.15n 100p 100p 10n 20n)
 RUP up_src up 50
-VDN dn_src 0 PULSE(0 {vdd} 3.15n 100p 100p 20n 40n)
+VDN dn_src 0 PULSE(0 {vdd} 0.15n 100p 100p 10n 20n)
 RDN dn_src dn 50
 
 * three vernier stages: the comparator under test sits in the middle one
@@ -40,11 +39,11 @@ set num_threads=1
 option noopiter
 
 * measure the lead at the comparator with both edges launched together
-tran 10p 4.2n
-meas tran supply find v(vdd) at=3.9n
+tran 10p 1.2n
+meas tran supply find v(vdd) at=0.9n
 let half = supply/2
-meas tran tu when v(u2)=$&half rise=1 from=3.0n
-meas tran td when v(d2)=$&half rise=1 from=3.0n
+meas tran tu when v(u2)=$&half rise=1
+meas tran td when v(d2)=$&half rise=1
 
 * bisect the DN launch time over 40 ps either side of zero lead at the comparator
 * Each tran starts a new plot, so the search keeps its state in variables. The decision is
@@ -61,14 +60,14 @@ set lead_low = -40e-12
 set lead_high = 40e-12
 repeat 8
   let middle = (($low) + ($high))/2
-  let launch = 3.15n + middle
+  let launch = 0.15n + middle
   set middle = $&middle
-  alter @vdn[pulse] = [ 0 $supply $&launch 100p 100p 20n 40n ]
-  tran 10p 4.2n
-  meas tran tu when v(u2)=$level rise=1 from=3.0n
-  meas tran td when v(d2)=$level rise=1 from=3.0n
-  meas tran x_end find v(xtest.xcmp.x) at=4.15n
-  meas tran y_end find v(xtest.xcmp.y) at=4.15n
+  alter @vdn[pulse] = [ 0 $supply $&launch 100p 100p 10n 20n ]
+  tran 10p 1.2n
+  meas tran tu when v(u2)=$level rise=1
+  meas tran td when v(d2)=$level rise=1
+  meas tran x_end find v(xtest.xcmp.x) at=1.15n
+  meas tran y_end find v(xtest.xcmp.y) at=1.15n
   let lead = td - tu
   if x_end > y_end
     set high = $middle

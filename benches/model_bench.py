@@ -55,15 +55,29 @@ def block_figures(stats):
     ]
 
 
+def flash_only(setting):
+    """The model's coarse thresholds from the flash's block run alone."""
+    thresholds = blockruns.coarse_thresholds(blockruns.flash(setting))
+    for index, value in enumerate(thresholds):
+        print(f"coarse_threshold{index}_mv = {value * 1e3:.3f}")
+    error = max(abs(value - tap) for value, tap in zip(thresholds, blockruns.TAPS))
+    print(f"coarse_threshold_err_max_mv = {error * 1e3:.4f}")
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--samples", type=int, default=10, help="mismatch samples (seeds 1 to N) of each block")
     parser.add_argument("--dies", type=int, default=30, help="mismatch dies drawn in the model")
     parser.add_argument("--jobs", type=int, default=3, help="simulations at once, one thread each")
+    parser.add_argument("--flash-only", action="store_true", help="only the coarse thresholds from the flash's run")
     args = parser.parse_args()
     started = time.monotonic()
     try:
         setting = blockruns.Setting.from_environment(args.jobs)
+        if args.flash_only:
+            setting.folder.mkdir(parents=True, exist_ok=True)
+            flash_only(setting)
+            return
         stats = blockruns.measure(setting, args.samples)
     except blockruns.BlockRunError as error:
         sys.exit(f"model: a block simulation failed: {error}")

@@ -15,10 +15,9 @@ Xreplica vbp t7 t8 t9 t10 vbns vbnf vbnl vbnh vdd 0 vdl_bias
 
 * PRE and the launch edge through 50 ohm, 100 ps edges
 * PRE is high at the operating point, because the latches of the line converge only reset.
-* It ends 3.1 ns before the launch, as in the converter.
-VPRE pre_src 0 PULSE({vdd} 0 0.05n 100p 100p 20n 40n)
+VPRE pre_src 0 PULSE({vdd} 0 0.05n 100p 100p 10n 20n)
 RPRE pre_src pre 50
-VLA launch_src 0 PULSE(0 {vdd} 3.15n 100p 100p 20n 40n)
+VLA launch_src 0 PULSE(0 {vdd} 0.15n 100p 100p 10n 20n)
 RLA launch_src launch 50
 
 * vernier stages as in the line; the first one only shapes the edges
@@ -42,21 +41,21 @@ XWFT5 ft5 0 cparasitic C=10f
 .control
 set num_threads=1
 option noopiter
-tran 10p 4.6n
+tran 10p 1.6n
 
 * measure edge times at half supply, at the inputs of stages 1 to 4 and the output of stage 4
-meas tran supply find v(vdd) at=4n
+meas tran supply find v(vdd) at=1n
 let half = supply/2
-meas tran tu1 when v(u1)=$&half rise=1 from=3.0n
-meas tran td1 when v(d1)=$&half rise=1 from=3.0n
-meas tran tu2 when v(u2)=$&half rise=1 from=3.0n
-meas tran td2 when v(d2)=$&half rise=1 from=3.0n
-meas tran tu3 when v(u3)=$&half rise=1 from=3.0n
-meas tran td3 when v(d3)=$&half rise=1 from=3.0n
-meas tran tu4 when v(u4)=$&half rise=1 from=3.0n
-meas tran td4 when v(d4)=$&half rise=1 from=3.0n
-meas tran tu5 when v(u5)=$&half rise=1 from=3.0n
-meas tran td5 when v(d5)=$&half rise=1 from=3.0n
+meas tran tu1 when v(u1)=$&half rise=1
+meas tran td1 when v(d1)=$&half rise=1
+meas tran tu2 when v(u2)=$&half rise=1
+meas tran td2 when v(d2)=$&half rise=1
+meas tran tu3 when v(u3)=$&half rise=1
+meas tran td3 when v(d3)=$&half rise=1
+meas tran tu4 when v(u4)=$&half rise=1
+meas tran td4 when v(d4)=$&half rise=1
+meas tran tu5 when v(u5)=$&half rise=1
+meas tran td5 when v(d5)=$&half rise=1
 
 * take each stage's step as its slow path delay less its fast path delay
 let delta1_ps = 1e12*((tu2 - tu1) - (td2 - td1))

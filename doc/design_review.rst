@@ -35,7 +35,8 @@ test or run of this project that covers it.
      - serious
      - Range about +-20 %, at most 1.5 % a code: ``v2d_bias`` adds 31 equal
        units to a fixed part, a linear law in current.
-     - ``v2d_lin`` prints ``gain_step_pct_0``, ``_16``, ``_31`` and ``_max``;
+     - The full ``v2d_lin`` (``make v2d-gain``, outside CI) prints
+       ``gain_step_pct_0``, ``_16``, ``_31`` and ``_max``;
        row ``ramp_dnl``. Still open: switching a unit kicks the mirror node
        (``doc/notes/v2d_bias-code-settling.md``).
    * - DR-3
@@ -206,7 +207,7 @@ the sign-off run behind each row.
      - serious
      - The tail diode is held at the pair's source level by half-size copies of
        the pair devices.
-     - ``v2d_lin`` prints ``cm_lead_ps`` (lead change for +-30 mV of input common
+     - The full ``v2d_lin`` (``make v2d-gain``) prints ``cm_lead_ps`` (lead change for +-30 mV of input common
        mode); row ``v2d_linearity`` at ss_cold.
    * - RV-3
      - The trim search stopped after three codes, a code at the end of the range
@@ -307,7 +308,7 @@ the sign-off run behind each row.
      - A cascoded tail does not fit at ss_cold under a 0.6 V common mode.
      - serious
      - The tail diode is held at the tails' VDS instead (see RV-2).
-     - ``v2d_lin`` ``cm_lead_ps`` and ``err_lsb`` at ss_cold.
+     - ``make v2d-gain`` (``cm_lead_ps``) and ``v2d_lin``'s ``err_lsb`` at ss_cold.
    * - CP-3
      - 153 whole-converter conversions at 350 to 400 s each cannot fit 240
        core-minutes.
@@ -341,13 +342,14 @@ the sign-off run behind each row.
        column couples 1.42 fF into ND and 0.66 fF into NU, and the offset deck
        ended PRE 0.1 ns before LAUNCH where the converter ends it 3.1 ns before.
      - serious
-     - Every deck of the lines (``v2d_offset``, ``v2d_lin``, ``vdl_mismatch``,
-       ``dcmp_offset`` and the model's block decks) now ends PRE 3.1 ns before
-       the edges start; the extracted V2D's lead at zero input then reads
-       3.3 ps at tt. Shielding PRE and LAUNCH from both bias columns comes with
-       the redrawn V2D.
-     - ``v2d_offset``, ``v2d_lin``, ``vdl_mismatch``, ``dcmp_offset``. Layout
-       part open (signoff/pending, ``v2d-extracted-offset``).
+     - The V2D decks (``v2d_offset``, ``v2d_lin`` and the model's V2D and line
+       decks) now end PRE 3.1 ns before LAUNCH; the extracted V2D's lead at
+       zero input then reads 3.3 ps at tt. ``vdl_mismatch`` and
+       ``dcmp_offset`` still launch 0.1 ns after PRE ends, because the longer
+       runs did not fit CI's time. Shielding PRE and LAUNCH from both bias
+       columns comes with the redrawn V2D.
+     - ``v2d_offset``, ``v2d_lin``. Open: the two vernier decks' timing and the
+       layout part (signoff/pending, ``v2d-extracted-offset``, ``vernier-deck-timing``).
    * - TR-2
      - The V2D lines starve only falling edges; the specification's P-blocks are
        missing.

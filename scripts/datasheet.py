@@ -426,8 +426,12 @@ def main():
         "",
         "## Trim",
         "",
-        "TRIM[4:0] adds 31 equal current units to a fixed part of the V2D's tail, a range of about -16 % to "
-        "+19 % of the delay gain around code 16 in steps of at most 1.5 %. Find the code once per part: "
+        "TRIM[4:0] adds 31 equal current units to a fixed part of the V2D's tail. The model bench's block runs "
+        "give the delay gain at codes 0 and 31 against code 16 as "
+        + ", ".join(f"{100 * (model[corner]['kd0_ps_per_mv'] / model[corner]['kd16_ps_per_mv'] - 1):+.0f} % and "
+                    f"{100 * (model[corner]['kd31_ps_per_mv'] / model[corner]['kd16_ps_per_mv'] - 1):+.0f} % ({corner})"
+                    for corner in CORNERS)
+        + " (extracted V2D). Find the code once per part: "
         "apply 0.6 V, force the coarse decisions to 3 and 4 (residues of +50 and -50 mV) and pick the code "
         "whose fine count moves by 32 +- 0.25 between them, as the project's trim search does. The V2D's own "
         "search at the converter's common mode chose "

@@ -163,6 +163,12 @@ def flash(setting):
     return figures.flash_figures(wave, setting.vdd, PERIOD)
 
 
+def coarse_thresholds(flash_found):
+    """The coarse thresholds on the sampled node, as the model compares them with its sample."""
+    gain, offset = flash_found["sample_gain"], flash_found["sample_offset_v"]
+    return [gain * value + offset for value in flash_found["threshold_vin"]]
+
+
 def vernier(setting, seed=None):
     name = "vernier" if seed is None else f"vernier_seed{seed}"
     keys = ["delta_ps", "delta1_ps", "delta3_ps", "delta4_ps", "delta_line_ps", "stage_ps"]
@@ -317,7 +323,7 @@ def statistics(setting, found, samples, with_noise):
     """The statistics file's contents from the block figures."""
     flash_found = found["flash"]
     gain, offset = flash_found["sample_gain"], flash_found["sample_offset_v"]
-    thresholds = [gain * value + offset for value in flash_found["threshold_vin"]]
+    thresholds = coarse_thresholds(flash_found)
     line_found = found["line"]
     step = line_found["step_s"]
     vd, lead_s = found["linearity"]
