@@ -33,9 +33,10 @@ class MissingOutput(RuntimeError):
 
 
 def values(path):
-    """Rows of signoff's values.csv: row -> list of (where, value, unit, netlist)."""
+    """Rows of signoff's values.csv: row -> list of (where, value, unit, netlist); none when the run wrote none."""
     if not path.exists():
-        raise MissingOutput(f"{path} is missing")
+        say(f"{path} is missing: its rows read 'not in this run'")
+        return {}
     table = {}
     with path.open() as handle:
         for line in csv.DictReader(handle):
@@ -50,19 +51,31 @@ def figures(folder):
         if path.exists():
             return {match.group(1): float(match.group(2))
                     for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", path.read_text())}
-    raise MissingOutput(f"no bench log in {folder}")
+    say(f"no bench log in {folder}: its figures read 'not in this run'")
+    return {}
+
+
+MISSING = "not in this run"
+
+
+def show(value, form=".2f", unit=""):
+    return MISSING if value is None else f"{value:{form}}{unit}"
+
+
+def optional_json(path):
+    return json.loads(path.read_text()) if path.exists() else None
 
 
 def worst(table, row, pick=max):
+    """The worst value of a row and its netlist, or (None, '') when the run has no value."""
     if row not in table:
-        raise MissingOutput(f"row {row} has no value in the run")
+        return None, ""
     entries = table[row]
-    value = pick(entry[1] for entry in entries)
-    return value, entries[0][3]
+    return pick(entry[1] for entry in entries), entries[0][3]
 
 
 def source_label(netlist):
-    return {"schematic": "schematic", "extracted": "extracted"}.get(netlist.split()[0] if netlist else "", netlist or "?")
+    return {"schematic": "schematic", "extracted": "extracted"}.get(netlist.split()[0] if netlist else "", netlist or "")
 
 
 # --- plots -------------------------------------------------------------------------------------
@@ -83,10 +96,16 @@ def plot_timing(out):
     events = []
     for line in text.splitlines():
         words = line.split()
-        if len(words) == 15 and words[1] == "phe":
+        if len(words) == 15 and words[1] == "phe" and "x" not in words:
             events.append((float(words[0]), {words[k]: int(words[k + 1]) for k in range(1, 15, 2)}))
     if not events:
         raise MissingOutput("the timing run printed no phase")
+
+    # Show two conversions from the start of a track
+    rises = [time for (time, state), (_, before) in zip(events[1:], events) if time >= start and state["phe"] > before["phe"]]
+    if not rises:
+        raise MissingOutput("the timing run shows no track")
+    start, stop = rises[0], rises[0] + 100.0
     figure, axis = plt.subplots(figsize=(8, 3.2))
     for row, phase in enumerate(PHASES):
         times, levels = [start], []
@@ -140,6 +159,8 @@ def plot_linearity(linearity, out):
 
     figure, axes = plt.subplots(2, 1, figsize=(6.5, 4.2), sharex=True)
     for key, label, style in (("nominal", "nominal die", "k-"), ("worst_die", "worst die", "r-")):
+        if key not in linearity:
+            continue
         axes[0].plot(linearity[key]["inl_lsb"], style, linewidth=0.7, label=label)
         axes[1].plot(linearity[key]["dnl_lsb"], style, linewidth=0.7, label=label)
     axes[0].set_ylabel("INL (LSB)", fontsize=8)
@@ -161,6 +182,8 @@ def plot_dies(dies, out):
 
     figure, axis = plt.subplots(figsize=(6, 2.8))
     for offset, corner in enumerate(CORNERS):
+        if corner not in dies:
+            continue
         sndrs = [one["sndr_db"] for one in dies[corner]]
         axis.plot(np.arange(1, len(sndrs) + 1) + 0.2 * (offset - 1), sndrs, "o", markersize=3, label=corner)
     axis.axhline(44, color="k", linewidth=0.6, linestyle="--")
@@ -216,9 +239,12 @@ def main():
     adc = values(spec / "values.csv")
     v2d = values(build / "signoff" / "v2d" / "spec" / "values.csv")
     model = {corner: figures(spec / "model" / corner) for corner in CORNERS}
-    dies = {corner: json.loads((spec / "model" / corner / "model_dies.json").read_text()) for corner in CORNERS}
-    linearity = json.loads((spec / "model" / "tt" / "model_linearity.json").read_text())
-    tone = [int(line) for line in (spec / "model" / "tt" / "model_tone_codes.txt").read_text().split()]
+    dies = {corner: optional_json(spec / "model" / corner / "model_dies.json") for corner in CORNERS}
+    linearity = optional_json(spec / "model" / "tt" / "model_linearity.json")
+    tone_path = spec / "model" / "tt" / "model_tone_codes.txt"
+    if linearity is None or not tone_path.exists():
+        raise MissingOutput("the model bench at tt left no tone or linearity record")
+    tone = [int(line) for line in tone_path.read_text().split()]
     ramp = figures(spec / "ramp_tt" / "tt")
     lin = {corner: figures(spec / "v2d_lin" / corner) for corner in CORNERS}
     start = {corner: figures(spec / "startup" / corner) for corner in CORNERS}
@@ -232,7 +258,7 @@ def main():
     plot_timing(plots / "timing.png")
     found = plot_spectrum(tone, plots / "spectrum.png", "model, tt, trimmed, one draw of comparator offsets")
     plot_linearity(linearity, plots / "inl_dnl.png")
-    plot_dies(dies, plots / "dies.png")
+    plot_dies({corner: found for corner, found in dies.items() if found}, plots / "dies.png")
 
     # Estimate the area of the blocks that are not drawn
     leaves = {path.stem: device_area(path) for path in (build / "xschem").glob("*.spice")}
@@ -248,10 +274,12 @@ def main():
         value, netlist = worst(table, name, pick)
         return value, source_label(netlist)
 
-    inl, inl_source = row("ramp_inl_tt")
-    power, power_source = row("power_tt")
-    agreement, _ = row("model_agreement_tt")
-    sndr = {corner: model[corner]["sndr_db"] for corner in CORNERS}
+    def per_corner(key, form=".1f", unit=" dB"):
+        return ", ".join(f"{show(model[corner].get(key), form, unit)} ({corner})" for corner in CORNERS)
+
+    inl, inl_source = ramp.get("inl_lsb"), "schematic with the extracted V2D"
+    power, power_source = ramp.get("power_mw"), "schematic with the extracted V2D"
+    agreement = ramp.get("model_err_lsb")
     lines = [
         "# miyo-vernier datasheet",
         "",
@@ -324,18 +352,16 @@ def main():
         "",
         "| quantity | limit | result | source |",
         "|---|---|---|---|",
-        f"| typical ramp, INL after endpoint fit, before trim | within 1 LSB | {inl:.2f} LSB | {inl_source} |",
-        f"| power at 20 MS/s, tt | at most 3.0 mW | {power:.2f} mW | {power_source} |",
-        f"| model SNDR, 1 MHz tone after trim, per corner | at least 44 dB | "
-        + ", ".join(f"{sndr[corner]:.1f} dB ({corner})" for corner in CORNERS) + " | model |",
-        f"| model against transistors on the typical ramp | within 1 LSB | {agreement:.0f} LSB | model and schematic |",
-        f"| model SNDR over 30 fixed-seed dies, median | at least 44 dB (project row) | "
-        + ", ".join(f"{model[corner]['sndr_dies_median_db']:.1f} dB ({corner})" for corner in CORNERS) + " | model |",
-        f"| model SNDR over 30 fixed-seed dies, worst | at least 44 dB (project row) | "
-        + ", ".join(f"{model[corner]['sndr_dies_worst_db']:.1f} dB ({corner})" for corner in CORNERS) + " | model |",
-        f"| model full-range INL and DNL, nominal die, tt | | {model['tt']['inl_lsb']:.2f} LSB, {model['tt']['dnl_lsb']:.2f} LSB | model |",
-        f"| model full-range INL and DNL, worst die, tt | | {model['tt']['inl_worst_die_lsb']:.2f} LSB, "
-        f"{model['tt']['dnl_worst_die_lsb']:.2f} LSB | model |",
+        f"| typical ramp, INL after endpoint fit, before trim | within 1 LSB | {show(inl, '.2f', ' LSB')} | {inl_source} |",
+        f"| power at 20 MS/s, tt | at most 3.0 mW | {show(power, '.2f', ' mW')} | {power_source} |",
+        f"| model SNDR, 1 MHz tone after trim, per corner | at least 44 dB | {per_corner('sndr_db')} | model |",
+        f"| model against transistors on the typical ramp | within 1 LSB | {show(agreement, '.0f', ' LSB')} | model and schematic |",
+        f"| model SNDR over 30 fixed-seed dies, median | at least 44 dB (project row) | {per_corner('sndr_dies_median_db')} | model |",
+        f"| model SNDR over 30 fixed-seed dies, worst | at least 44 dB (project row) | {per_corner('sndr_dies_worst_db')} | model |",
+        f"| model full-range INL and DNL, nominal die, tt | | {show(model['tt'].get('inl_lsb'), '.2f', ' LSB')}, "
+        f"{show(model['tt'].get('dnl_lsb'), '.2f', ' LSB')} | model |",
+        f"| model full-range INL and DNL, worst die, tt | | {show(model['tt'].get('inl_worst_die_lsb'), '.2f', ' LSB')}, "
+        f"{show(model['tt'].get('dnl_worst_die_lsb'), '.2f', ' LSB')} | model |",
     ]
     for name, text, unit in (("cmp_offset_sigma", "coarse comparator offset sigma, 30 samples", "mV"),
                              ("sub_settle_slow", "subtractor error 15 ns after the DAC switches, ss_cold", "mV"),
@@ -347,21 +373,23 @@ def main():
         value, source = row(name, pick=pick)
         limit = {"cmp_offset_sigma": "at most 7 mV", "sub_settle_slow": "at most 1.5 mV", "opamp_pm": "at least 55 deg",
                  "opamp_cm_pm": "at least 55 deg", "startup": "at most 1000 ns", "v2d_linearity": "at most 0.5 LSB"}[name]
-        lines.append(f"| {text} | {limit} | {value:.3g} {unit} (worst corner) | {source} |")
+        lines.append(f"| {text} | {limit} | {show(value, '.3g', ' ' + unit)} (worst corner) | {source} |")
     value, source = row("v2d_linearity_extracted", table=v2d)
-    lines.append(f"| extracted V2D delay from its best-fit line | at most 0.5 LSB | {value:.3g} LSB (worst corner) | {source} |")
+    lines.append(f"| extracted V2D delay from its best-fit line | at most 0.5 LSB | {show(value, '.3g', ' LSB')} (worst corner) | extracted |")
     lines += [
-        f"| logic bench, failures and unknown outputs after reset | 0, 0 | {logic['failures']:.0f}, {logic['reset_unknowns']:.0f} | RTL around the ideal model |",
+        f"| logic bench, failures and unknown outputs after reset | 0, 0 | {show(logic.get('failures'), '.0f')}, "
+        f"{show(logic.get('reset_unknowns'), '.0f')} | RTL around the ideal model |",
         f"| logic routed: violations; setup and hold slack, slow and fast Liberty, 5 % derate | 0; at least 0 ns | "
-        f"{flow['route_violations']:.0f}; {flow['setup_slack_slow_ns']:.3f}, {flow['hold_slack_slow_ns']:.3f}, "
-        f"{flow['setup_slack_fast_ns']:.3f}, {flow['hold_slack_fast_ns']:.3f} ns | routed layout, extracted |",
+        f"{show(flow.get('route_violations'), '.0f')}; {show(flow.get('setup_slack_slow_ns'), '.3f')}, "
+        f"{show(flow.get('hold_slack_slow_ns'), '.3f')}, {show(flow.get('setup_slack_fast_ns'), '.3f')}, "
+        f"{show(flow.get('hold_slack_fast_ns'), '.3f')} ns | routed layout, extracted |",
         "",
         "Rows that are not met are listed under \"What is not met\" below. The full tables are in "
         "build/signoff/adc/spec/table.md and build/signoff/v2d/spec/table.md of the run.",
         "",
         "## Power",
         "",
-        f"The converter draws {power:.2f} mW at tt during the typical ramp ({power_source}): the mean power of "
+        f"The converter draws {show(power, '.2f', ' mW')} at tt during the typical ramp ({power_source}): the mean power of "
         "VDD, VREFP, VREFN, IBIAS and CLK over the conversions, with the timing logic's power from a "
         "transistor-level run of the phases block. The encoder runs as RTL in that bench, so its power is not "
         "included. A split by block has not been simulated; the plan's budget is op-amp and CMFB 0.55 mW, "
@@ -412,15 +440,16 @@ def main():
         "|---|---|---|---|",
     ]
     for corner in CORNERS:
-        lines.append(f"| {corner} | {model[corner]['sndr_dies_median_db']:.1f} | {model[corner]['sndr_dies_worst_db']:.1f} | "
-                     f"{model[corner].get('dies_untrimmed', float('nan')):.0f} of 30 |")
+        lines.append(f"| {corner} | {show(model[corner].get('sndr_dies_median_db'), '.1f')} | "
+                     f"{show(model[corner].get('sndr_dies_worst_db'), '.1f')} | "
+                     f"{show(model[corner].get('dies_untrimmed'), '.0f')} of 30 |")
     lines += [
         "",
         "## Start-up and reset",
         "",
         "From the supply reaching 90 %, with CLK running and RST_N released 100 ns later, the phase sequence "
         "runs, the sampling switch is boosted and the subtractor's output common mode settles within 2 mV in "
-        + ", ".join(f"{start[corner]['ready_ns']:.0f} ns ({corner})" for corner in CORNERS)
+        + ", ".join(f"{show(start[corner].get('ready_ns'), '.0f', ' ns')} ({corner})" for corner in CORNERS)
         + " (schematic). RST_N resets the timing logic and the encoder asynchronously; outputs are 0 during "
         "reset, and the first conversion starts at the first rising CLK edge after it is released.",
         "",
@@ -430,12 +459,12 @@ def main():
         "give the delay gain at codes 0 and 31 against code 16 as "
         + ", ".join(f"{100 * (model[corner]['kd0_ps_per_mv'] / model[corner]['kd16_ps_per_mv'] - 1):+.0f} % and "
                     f"{100 * (model[corner]['kd31_ps_per_mv'] / model[corner]['kd16_ps_per_mv'] - 1):+.0f} % ({corner})"
-                    for corner in CORNERS)
+                    for corner in CORNERS if "kd16_ps_per_mv" in model[corner])
         + " (extracted V2D). Find the code once per part: "
         "apply 0.6 V, force the coarse decisions to 3 and 4 (residues of +50 and -50 mV) and pick the code "
         "whose fine count moves by 32 +- 0.25 between them, as the project's trim search does. The V2D's own "
         "search at the converter's common mode chose "
-        + ", ".join(f"code {lin[corner]['trim_code_converter_cm']:.0f} ({corner})" for corner in CORNERS)
+        + ", ".join(f"code {show(lin[corner].get('trim_code_converter_cm'), '.0f')} ({corner})" for corner in CORNERS)
         + " (extracted V2D).",
         "",
         "## What is not met",

@@ -19,7 +19,7 @@ module timing_diagram;
         #(4 * period) rst_n = 1'b1;
         #(24 * period);
         $display("start %0.4f", $realtime);
-        #(16 * period);
+        #(18 * period);
         $display("stop %0.4f", $realtime);
         $finish;
     end

@@ -56,38 +56,53 @@ fired and F counts the delay comparators at which the UP edge still led.
 
 ## Results
 
-Every figure below comes from the sign-off run `signoff run signoff/adc.toml` and
-`signoff run signoff/v2d.toml` (signoff 1.6c) made by this project's CI script on
-a clean clone of commit 0e99480 on 2026-12-20; the tables it wrote are in build/signoff/adc/spec/
-and build/signoff/v2d/. The V2D is simulated from its extracted layout, every
-other block from its schematic with wire estimates. The corners are tt (1.2 V,
-27 C), ss_cold (1.08 V, -40 C) and ff_hot (1.32 V, 105 C).
+The figures below come from sign-off runs (`signoff run signoff/adc.toml` and
+`signoff run signoff/v2d.toml`, signoff 1.6c) made by this project's CI script on
+clean clones, and name their run: **A** is the run of commit 22a71b3 on
+2026-12-21, **B** the run of commit 0e99480 on 2026-12-20, for rows whose
+circuit and bench have not changed since. The tables each run wrote are in
+build/signoff/adc/spec/ and build/signoff/v2d/spec/. The V2D is simulated from its
+extracted layout, every other block from its schematic with wire estimates, and
+the model from its parameters, which its bench takes from block simulations in
+the same run and corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
+-40 C) and ff_hot (1.32 V, 105 C).
 
-| row | limit | result | status |
-|---|---|---|---|
-| Typical ramp before trim, INL after endpoint fit (ramp_tt) | within 1 LSB | 1 LSB; located DNL 0.39 LSB, no missing code, every code within 1 LSB of its ideal | met |
-| Power, typical ramp (ramp_tt) | at most 3.0 mW | 2.67 mW (VDD, references, IBIAS and CLK, with the timing logic's transistor run) | met |
-| Typical ramp: output codes against the located transfer (project row) | 0 | 3 codes, each 0.09 to 0.13 LSB past a transition, lost to the delay comparator's offset | missed |
-| One conversion at the centre of each coarse bin, tt (project row) | within 1 LSB | 1 LSB; every coarse code right | met |
-| Ramp after trim at every corner: DNL, missing codes, monotonic (`make ramp-corners`, not in CI) | 0.75 LSB, 0, 0 | ss_cold (trim code 21): 0.98 LSB, 0, 0; ff_hot (trim code 26): 0.80 LSB, 0, 2 steps down; tt after trim not run | missed |
-| Comparator offset sigma, T8, 30 samples (cmp_offset) | at most 7 mV | 3.71 mV; T2 3.89 mV, T14 3.59 mV | met |
-| Comparator offset mean +- 3 sigma, T2, T8, T14, every corner (project rows) | within 19 mV | -15.7 to 11.9 mV | met |
-| Subtractor error 15 ns after the DAC switches, ss_cold (sub_settle) | at most 1.5 mV | 0.017 mV | met |
-| Subtractor output at zero residue (project row) | within 3 mV | 0.11 to 2.99 mV | met |
-| Op-amp phase margin, amplify loop (opamp_lg) | at least 55 deg | 55.8 to 59.7 deg | met |
-| Op-amp common-mode loop phase margin (opamp_lg) | at least 55 deg | 59.1 to 60.4 deg | met |
-| Start-up: phases running, switch boosted, subtractor common mode within 2 mV (startup) | at most 1000 ns | 301, 351, 401 ns at tt, ss_cold, ff_hot | met |
-| V2D delay difference from its best-fit line, in vernier steps (v2d_lin) | at most 0.5 LSB | 0.25, 0.75 and 0.12 LSB at tt, ss_cold, ff_hot | missed at ss_cold |
-| The same on the extracted V2D (signoff/v2d.toml) | at most 0.5 LSB | the same run and figures | missed at ss_cold |
-| V2D layout: DRC, LVS, extraction (signoff/v2d.toml) | clean, matched | no violation; 254 devices and 9 ports match; 3,688 um2 | met |
-| V2D gain against the vernier step at code 16 (project row) | 0.9 to 1.1 | 1.015 to 1.074 (V2D driven at 600 mV) | met |
-| Trim margin (project row) | at least 1 code | 11 to 15 codes (codes 13, 11, 15) | met |
-| Sampling switch stress (project row) | at most 1.32 V | 1.185 to 1.300 V | met |
-| DAC switch resistance (project row) | at most 1 kohm | 549 to 625 ohm | met |
-| Vernier step sigma a stage, 30 samples (project rows) | at most 0.5 ps | 6.9 to 15.5 ps (stage to stage 5.4 to 9.5 ps); three sizing attempts, best 3.09 ps on an unusable step | out of reach |
-| Delay-comparator offset sigma, 30 samples (project row) | at most 1.0 ps | 2.2 to 6.2 ps; three sizing attempts, best 2.13 ps at tt | out of reach |
-| V2D offset sigma, 30 samples (project row) | at most 0.21 LSB | 5.0 to 5.8 LSB; 6 samples at ss_cold lose an edge; three sizing attempts, best 4.17 LSB extracted | out of reach |
-| Model, logic bench and flow rows | | not built yet | open |
+| row | limit | result | source, run | status |
+|---|---|---|---|---|
+| Typical ramp before trim, INL after endpoint fit (ramp_tt) | within 1 LSB | 1 LSB; located DNL 0.39 LSB, no missing code, every code within 1 LSB of its ideal | schematic with extracted V2D, B (in A the bench reached its time limit) | met |
+| Power, typical ramp (ramp_tt) | at most 3.0 mW | 2.67 mW (VDD, references, IBIAS and CLK, with the timing logic's transistor run, before the 40 MS/s decode) | schematic, B | met |
+| Model against the transistors on the typical ramp (model_agreement_tt) | within 1 LSB | not measured yet: in A the ramp reached its time limit; the model part alone, on the ideal codes, read 1 LSB | model and schematic | not measured |
+| Typical ramp: output codes against the located transfer (project row) | 0 | 3 codes, each 0.09 to 0.13 LSB past a transition, lost to the delay comparator's offset | schematic, B | missed |
+| One conversion at the centre of each coarse bin, tt (project row) | within 1 LSB | 1 LSB; every coarse code right | schematic, B | met |
+| Ramp after trim at every corner: DNL, missing codes, monotonic (`make ramp-corners`, not in CI) | 0.75 LSB, 0, 0 | ss_cold (trim code 21): 0.98 LSB, 0, 0; ff_hot (trim code 26): 0.80 LSB, 0, 2 steps down; tt after trim not run | schematic, commits 5938455 and 790a48d, five trim codes from today's circuit | missed |
+| Model SNDR, the specification's die after trim, 1 MHz tone (model_sndr) | at least 44 dB | MODEL_SNDR | model, A | missed at ss_cold |
+| Model SNDR over 30 fixed-seed dies, median and worst (project rows) | at least 44 dB | MODEL_DIES | model, A | missed |
+| Model full-range INL and DNL, nominal die, tt | | MODEL_INL | model, A | printed |
+| Model coarse thresholds from the flash's run, largest error (project row) | at most 19 mV | 2.49 mV | schematic, design run of 90241e4 | met |
+| Logic bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | 0, 0 (2,449 conversions checked, both modes) | RTL around the ideal model, A | met |
+| Logic routed: violations; setup and hold slack at slow and fast Liberty, 5 % derate | 0; at least 0 ns | 0; setup 0.118 and 0.631 ns, hold 0.283 and 0.087 ns | routed layout with extracted parasitics, A | met |
+| Comparator offset sigma, T8, 30 samples (cmp_offset) | at most 7 mV | 3.71 mV; T2 3.89 mV, T14 3.59 mV | schematic, B | met |
+| Comparator offset mean +- 3 sigma, T2, T8, T14, every corner (project rows) | within 19 mV | -15.7 to 11.9 mV | schematic, B | met |
+| Subtractor error 15 ns after the DAC switches, ss_cold (sub_settle) | at most 1.5 mV | 0.018 mV | schematic, A | met |
+| Subtractor output at zero residue (project row) | within 3 mV | 0.11 to 2.99 mV | schematic, A (ss_cold) and B | met |
+| Op-amp phase margin, amplify loop (opamp_lg) | at least 55 deg | 55.7 to 59.7 deg | schematic, A | met |
+| Op-amp common-mode loop phase margin (opamp_lg) | at least 55 deg | 59.1 to 60.3 deg | schematic, A | met |
+| Start-up over 28 conversions, the last three within 2 mV (startup) | at most 1000 ns | 301 and 351 ns at tt and ss_cold | schematic, design runs (tt before the 40 MS/s decode, ss_cold with it) | met |
+| V2D delay difference from its best-fit line, in vernier steps, at 600 mV and at the subtractor's settled common mode (v2d_lin) | at most 0.5 LSB | 0.26, 0.64 and 0.16 LSB at tt, ss_cold, ff_hot | extracted, A | missed at ss_cold |
+| The same in the V2D's own configuration (signoff/v2d.toml) | at most 0.5 LSB | 0.26, 0.64 and 0.16 LSB | extracted, A | missed at ss_cold |
+| V2D layout: DRC, LVS, extraction (signoff/v2d.toml) | clean, matched | no violation; devices and ports match; 3,688 um2 | layout, A | met |
+| V2D gain against the vernier step at code 16 (project row) | 0.9 to 1.1 | 0.947 to 0.972 | extracted, A | met |
+| Trim margin (project row) | at least 1 code | 11 to 13 codes (codes 20, 18, 20; 20, 18, 22 at the subtractor's common mode) | extracted, A | met |
+| Sampling switch stress (project row) | at most 1.32 V | 1.185 to 1.300 V | schematic, B | met |
+| DAC switch resistance (project row) | at most 1 kohm | 549 to 625 ohm | schematic, B | met |
+| Vernier step sigma a stage, 30 samples (project rows) | at most 0.5 ps | 6.9 to 15.5 ps (stage to stage 5.4 to 9.5 ps); three sizing attempts, best 3.09 ps on an unusable step | schematic, B | out of reach |
+| Delay-comparator offset sigma, 30 samples (project row) | at most 1.0 ps | 2.2 to 6.2 ps; three sizing attempts, best 2.13 ps at tt | schematic, B | out of reach |
+| V2D offset sigma, 30 samples (project row) | at most 0.21 LSB | 5.0 to 6.4 LSB; three sizing attempts, best 4.17 LSB extracted | extracted, B and design runs | out of reach |
+
+Run A did not finish inside this work's time: under the machine's load the
+typical ramp and start-up reached their time limits, and the bins, mismatch
+and fault runs had not ended when the figures above were read (see Simulation
+time). The rows marked with a design run were run alone with `signoff sim`.
 
 The whole converter converts the typical ramp within 1 LSB of the ideal
 transfer, through the transistor comparators, DAC, subtractor, drawn V2D,
@@ -97,6 +112,17 @@ run starts the subtractor's common-mode loop where it settles at its corner
 618 mV of common mode that the V2D sees there (doc/notes/v2d-trim-centre.md).
 The V2D and the vernier track: the ratio of delay gain to vernier step at code
 16 stays within 0.9 to 1.1 over the three corners.
+
+The model converts a 1.035 MHz tone (53 cycles in 1,024 samples) near full
+scale after its own trim search. With each corner's delay gain, vernier step,
+V2D nonlinearity, one fixed-seed draw of every comparator offset and the noise
+estimated with .noise, it reaches 44 dB at tt but not at ss_cold: the delay
+comparators' offset spread and the V2D's jitter estimate take most of the
+budget (doc/notes/model-sndr-budget.md). Over 30 fixed-seed dies that draw every
+measured mismatch, the median SNDR is near 25 dB and almost no die can be
+trimmed: the vernier's step mismatch walks the fine thresholds by several LSB,
+its common part exceeds the trim range, and the V2D's offset exceeds the
+redundancy. This is what the rebuilt fine converter must move.
 
 The ramp after trim ran outside CI with `make ramp-corners` at ss_cold (circuit
 of commit 5938455, trim code 21) and at ff_hot (commit 790a48d, trim code 26),
@@ -206,16 +232,29 @@ both sign-off configurations side by side, and prints signoff/pending.
 
 ## Simulation time
 
-A whole-converter conversion costs about 260 to 290 s of one core at the CI
+A whole-converter conversion costs about 240 to 290 s of one core at the CI
 setting (reltol 1e-3, trtol 1, 50 ps maximum step and 10 ps inside the race
-windows, KLU), measured by ramp_tt (290.4 s) and bins in the sign-off run above,
-with the timing logic and the encoder in one Icarus co-simulation. The reference
-setting (reltol 1e-4, 5 ps inside the race windows) costs about twice as much;
-the comparison is in doc/notes/converter-timing-accuracy.md. The whole CI script
-took 80 minutes of wall time and 458 core-minutes (user and system time of the
-script and everything it ran) on this machine's 8 cores in that run, with the
-two configurations side by side, and with the ff_hot ramp after trim and
-`make convert` running beside it for part of the time. That is past the
-specification's aim of 240 core-minutes (signoff/pending, ci-cpu). The ramp
+windows, KLU), with the timing logic and the encoder in one Icarus co-simulation.
+The reference setting (reltol 1e-4, 5 ps inside the race windows) costs about
+twice as much; the comparison is in doc/notes/converter-timing-accuracy.md. The
+model bench costs about 30 core-minutes a corner, nearly all of it in its block
+simulations (the model itself takes about 3 minutes for the tone, the trim
+searches and 30 dies).
+
+The last whole CI run on a clean clone (run A, commit 22a71b3, on this
+machine's 8 cores, `nproc` 8) ran both sign-off configurations side by side
+with about 30 simulations at once. The V2D's configuration ended after 51
+minutes (SIGNOFF OPEN). The converter's configuration was still running after
+95 minutes, when the figures above were read: the typical ramp reached its
+88-minute limit and start-up its 60-minute limit at every corner, because each
+process got about a third of a core. Its CPU and wall time were not measured to
+the end. After it, the CI load was cut and the limits widened (the commit after
+22a71b3): v2d_lin runs its linearity alone in CI (its gain sweep is
+`make v2d-gain`), the model bench takes six mismatch samples, the model's
+circuit fault reruns a flash-only bench, the vernier decks keep their short
+runs, and the V2D's configuration runs at a lower priority. That whole CI has
+not been run in this state, so its time is not measured. From the runs above it
+is estimated at about 600 core-minutes, past the specification's aim of 240
+core-minutes and close to the 90-minute rule (signoff/pending, ci-cpu). The ramp
 after trim at every corner is left out of CI because it would add about 200
 core-minutes a corner.
