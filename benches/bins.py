@@ -8,16 +8,16 @@ import converter as run
 def main():
     setting = run.Setting.from_environment()
     codes = [32 * coarse + 16 for coarse in range(8)]
-    # Run two pieces of four conversions side by side: each piece pays for a warm-up conversion,
-    # and a piece of four ends no later than the typical ramp's pieces
-    pieces = [codes[start:start + 4] for start in range(0, len(codes), 4)]
+    # Run four pieces of two conversions side by side: each piece pays for a warm-up conversion, but
+    # CI runs about 30 simulations at once, and a piece of four then came near its time limit
+    pieces = [codes[start:start + 2] for start in range(0, len(codes), 2)]
     decks, inputs = [], []
     for number, piece in enumerate(pieces):
         vins = [run.code_centre(piece[0] - 1)] * run.WARM_UP + [run.code_centre(code) for code in piece]
         decks.append(run.converter_deck(setting, f"bins{number}", vins, 16, run.analysis_nodes()))
         inputs.append(vins)
     found = []
-    for raw, vins in zip(run.run_all(setting, decks, 70), inputs):
+    for raw, vins in zip(run.run_all(setting, decks, 90), inputs):
         found += run.conversions(raw, vins, setting.vdd, run.WARM_UP, run.race_end(setting.corner))
     cpu = sum(run.CPU_SECONDS[deck.name] for deck in decks)
     print(f"cpu_s_per_conversion = {cpu / sum(len(vins) for vins in inputs):.1f}")

@@ -269,10 +269,24 @@ def main():
     if not drawn:
         raise MissingOutput("the layout log gives no V2D size")
     width, height = float(drawn.group(1)), float(drawn.group(2))
+    measured = re.search(r"v2d\.area_um2=([0-9.]+)", (build / "signoff-v2d.log").read_text()) \
+        if (build / "signoff-v2d.log").exists() else None
+    area = float(measured.group(1)) if measured else width * height
 
     def row(name, table=adc, pick=max):
         value, netlist = worst(table, name, pick)
         return value, source_label(netlist)
+
+    def fallback(name):
+        """A row's worst figure from the benches' own logs, where the run wrote no table."""
+        logs = {"sub_settle_slow": [figures(spec / "sub_settle" / "ss_cold").get("err_mv")],
+                "opamp_pm": [figures(spec / "opamp_lg" / corner).get("pm_deg") for corner in CORNERS],
+                "opamp_cm_pm": [figures(spec / "opamp_lg" / corner).get("cm_pm_deg") for corner in CORNERS],
+                "startup": [start[corner].get("ready_ns") for corner in CORNERS],
+                "v2d_linearity": [lin[corner].get("err_lsb") for corner in CORNERS]}.get(name, [None])
+        if None in logs:
+            return None
+        return (min if name.startswith("opamp") else max)(logs)
 
     def per_corner(key, form=".1f", unit=" dB"):
         return ", ".join(f"{show(model[corner].get(key), form, unit)} ({corner})" for corner in CORNERS)
@@ -371,6 +385,8 @@ def main():
                              ("v2d_linearity", "V2D delay from its best-fit line", "LSB")):
         pick = min if name.startswith("opamp") else max
         value, source = row(name, pick=pick)
+        if value is None:
+            value, source = fallback(name), "schematic" if name != "v2d_linearity" else "extracted"
         limit = {"cmp_offset_sigma": "at most 7 mV", "sub_settle_slow": "at most 1.5 mV", "opamp_pm": "at least 55 deg",
                  "opamp_cm_pm": "at least 55 deg", "startup": "at most 1000 ns", "v2d_linearity": "at most 0.5 LSB"}[name]
         lines.append(f"| {text} | {limit} | {show(value, '.3g', ' ' + unit)} (worst corner) | {source} |")
@@ -384,15 +400,19 @@ def main():
         f"{show(flow.get('hold_slack_slow_ns'), '.3f')}, {show(flow.get('setup_slack_fast_ns'), '.3f')}, "
         f"{show(flow.get('hold_slack_fast_ns'), '.3f')} ns | routed layout, extracted |",
         "",
-        "Rows that are not met are listed under \"What is not met\" below. The full tables are in "
-        "build/signoff/adc/spec/table.md and build/signoff/v2d/spec/table.md of the run.",
+        "Rows that are not met are listed under \"What is not met\" below. A row that reads \"not in this run\" "
+        "had no figure when the run was read; the README gives its last measured figure and run. The full "
+        "tables are in build/signoff/adc/spec/table.md and build/signoff/v2d/spec/table.md of the run.",
         "",
         "## Power",
         "",
-        f"The converter draws {show(power, '.2f', ' mW')} at tt during the typical ramp ({power_source}): the mean power of "
-        "VDD, VREFP, VREFN, IBIAS and CLK over the conversions, with the timing logic's power from a "
-        "transistor-level run of the phases block. The encoder runs as RTL in that bench, so its power is not "
-        "included. A split by block has not been simulated; the plan's budget is op-amp and CMFB 0.55 mW, "
+        (f"The converter draws {power:.2f} mW at tt during the typical ramp ({power_source}): the mean power of "
+         "VDD, VREFP, VREFN, IBIAS and CLK over the conversions, with the timing logic's power from a "
+         "transistor-level run of the phases block. The encoder runs as RTL in that bench, so its power is not "
+         "included." if power is not None else
+         "The typical ramp, which measures the converter's power, gave no figure in this run; the README gives "
+         "the last measured figure and its run.")
+        + " A split by block has not been simulated; the plan's budget is op-amp and CMFB 0.55 mW, "
         "comparators 0.50, bias 0.10, ladder 0.16, sampling switch 0.05, V2D 0.15, vernier 0.20, timing and "
         "clock drivers 0.35 (an estimate, not a measurement).",
         "",
@@ -406,11 +426,11 @@ def main():
         "",
         "## Area",
         "",
-        f"The drawn V2D measures {width:.1f} x {height:.1f} um ({width * height:,.0f} um2, layout). The other blocks are not "
-        f"drawn; their summed device area is {estimated:.0f} um2, and with a layout factor of {AREA_FACTOR:g} "
-        f"the analog core is estimated at {estimated * AREA_FACTOR / 1e3:.0f} 000 um2 (an estimate, not a "
-        "layout). The timing logic and encoder are placed and routed by the flow; its floorplan is in "
-        "flow/config.mk.",
+        f"The drawn V2D measures {width:.1f} x {height:.1f} um, {area:,.0f} um2 as signoff measures it (layout). "
+        f"The other blocks are not drawn; their summed device area is {estimated:,.0f} um2, and with a layout "
+        f"factor of {AREA_FACTOR:g} the analog core is estimated at {estimated * AREA_FACTOR:,.0f} um2 (an "
+        "estimate, not a layout). The timing logic and encoder are placed and routed by the flow; its "
+        "floorplan is in flow/config.mk.",
         "",
         "## Spectrum and linearity (model)",
         "",
