@@ -253,6 +253,7 @@ the end. After it, the CI load was cut and the limits widened (the commit after
 22a71b3): v2d_lin runs its linearity alone in CI (its gain sweep is
 `make v2d-gain`), the model's
 circuit fault reruns a flash-only bench, the vernier decks keep their short
+runs, the bins conversions run in four pieces and start with the other long
 runs, and the V2D's configuration runs at a lower priority. That whole CI has
 not been run in this state, so its time is not measured. From the runs above it
 is estimated at about 600 core-minutes, past the specification's aim of 240
