@@ -246,7 +246,8 @@ The last whole CI run on a clean clone (run A, commit 22a71b3, on this
 machine's 8 cores, `nproc` 8) ran both sign-off configurations side by side
 with about 30 simulations at once. The V2D's configuration ended after 51
 minutes (SIGNOFF OPEN). The converter's configuration was still running after
-95 minutes, when the figures above were read: the typical ramp reached its
+130 minutes, past CI's 120-minute cut, when the figures above were read
+(doc/notes/ci-time-overrun.md): the typical ramp reached its
 88-minute limit and start-up its 60-minute limit at every corner, because each
 process got about a third of a core. Its CPU and wall time were not measured to
 the end. After it, the CI load was cut and the limits widened (the commit after

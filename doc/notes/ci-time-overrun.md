@@ -1,0 +1,17 @@
+# CI: the converter's configuration outran its time limits
+
+The clean-clone CI run of commit 22a71b3 added the model bench at three corners, the longer
+start-up run, v2d_lin's search and sweep at the subtractor's common mode, and longer vernier decks
+to the converter's configuration, and ran the V2D's configuration beside it. About 30 simulations
+shared the 8 cores, so each got about a third of a core. The typical ramp reached its 88-minute
+limit and start-up its 60-minute limit at every corner, and the converter's configuration was
+still running after 130 minutes, past the 120-minute cut of CI.
+
+The load was cut and the limits widened in the commits after it. v2d_lin runs its linearity alone
+in CI, and its gain sweep over the trim range moved to `make v2d-gain`. The model's circuit fault
+reruns a flash-only bench instead of the whole model bench. The vernier decks keep their short
+runs. The bins conversions run in four pieces, and their row sits beside its bench so that they
+start with the other long runs. The V2D's configuration runs at a lower priority. The ramp,
+start-up and bins limits are 105, 110 and 95 minutes. Each change was run on its own bench. The
+whole CI has not been timed in this state, and its estimate of 100 to 110 minutes is past the
+90-minute rule (signoff/pending, ci-cpu).
