@@ -436,3 +436,10 @@ the sign-off run behind each row.
      - ``make setup`` installs klayout; the fallback makes a virtual
        environment; the README lists the tools.
      - ``.ci/run`` on a clean clone.
+   * - TR-15
+     - The README said a 1-to-0 MODE change loses a code only at ss_cold; the
+       trim procedure forced coarse decisions, which no pin allows.
+     - minor
+     - Loss stated for any corner; the code is found by stepping VIN across
+       0.6 V.
+     - README; datasheet, Trim.

@@ -179,7 +179,7 @@ D is registered 46.9 ns after its sample at MODE = 0 (37.5 ns at MODE = 1),
 during the next conversion. A change of MODE takes effect at the next
 conversion boundary, and the conversion in progress ends on its old schedule.
 After a change from 1 to 0 the last 40 MS/s conversion has only 9.4 ns from
-launch to capture, so at ss_cold its code can be lost
+launch to capture, so its code can be lost at any corner
 (doc/notes/logic-mode40.md).
 
 PRE precharges every delay comparator and pulls every stage output of the V2D

@@ -13,7 +13,7 @@ miyo-vernier is an 8-bit, 20 MS/s subranging ADC for the pulse-amplitude channel
 | IBIAS | in | 10 uA into the IP |
 | CLK | in | 8 x fs: 160 MHz at MODE = 0, 320 MHz at MODE = 1, 50 % duty |
 | RST_N | in | asynchronous reset of the timing logic and the encoder, active low; may be released at any phase of CLK |
-| MODE | in | 0: 20 MS/s, 1: 40 MS/s; taken at the CLK edge that starts a conversion |
+| MODE | in | 0: 20 MS/s, 1: 40 MS/s; taken at the CLK edge that starts a conversion; after a change from 1 to 0 the last 40 MS/s code can be lost |
 | TRIM[4:0] | in | static V2D bias trim; 10000 is the code before trim |
 | D[7:0] | out | output code, valid while DV is high |
 | OVR | out | D was clamped to 0 or 255 |
@@ -117,7 +117,7 @@ From the supply reaching 90 %, with CLK running and RST_N released 100 ns later,
 
 ## Trim
 
-TRIM[4:0] adds 31 equal current units to a fixed part of the V2D's tail. The model bench's block runs give the delay gain at codes 0 and 31 against code 16 as -16 % and +19 % (tt), -19 % and +23 % (ss_cold), -16 % and +20 % (ff_hot) (extracted V2D). Find the code once per part: apply 0.6 V, force the coarse decisions to 3 and 4 (residues of +50 and -50 mV) and pick the code whose fine count moves by 32 +- 0.25 between them, as the project's trim search does. The V2D's own search at the converter's common mode chose code 20 (tt), code 18 (ss_cold), code 22 (ff_hot) (extracted V2D).
+TRIM[4:0] adds 31 equal current units to a fixed part of the V2D's tail. The model bench's block runs give the delay gain at codes 0 and 31 against code 16 as -16 % and +19 % (tt), -19 % and +23 % (ss_cold), -16 % and +20 % (ff_hot) (extracted V2D). Find the code once per part with VIN, TRIM and D alone. For each candidate code, step VIN from 0.575 to 0.625 V in 1 LSB steps (3.125 mV) across the coarse step at 0.6 V and read D at each step. Where the delay gain is above the vernier step, D repeats a code or steps down at the coarse step, and where it is below, D skips a code there. Take the code at which D neither skips nor repeats a code. A code moves the step by about half an LSB, so where two neighbouring codes pass, step VIN in quarter-LSB steps and take the one whose code at the coarse step is closer to 1 LSB wide. The project's benches find the same code by forcing the coarse decisions to 3 and 4 at 0.6 V (residues of +50 and -50 mV) and searching for the code whose fine count moves by 32 +- 0.25 between them, which a part cannot do because it has no pin that forces CT. The V2D's own search at the converter's common mode chose code 20 (tt), code 18 (ss_cold), code 22 (ff_hot) (extracted V2D).
 
 ## What is not met
 

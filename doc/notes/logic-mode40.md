@@ -57,7 +57,9 @@ from 0 to 1 with CLK doubled at that edge, the capture comes 28.1 ns after the
 last 20 MS/s launch. Going from 1 to 0 with CLK halved there, it comes only
 9.4 ns after the last 40 MS/s launch, against the 18.75 ns that either schedule
 gives. The ideal model resolves in 6.4 ns, so the logic bench reads every code
-across the change, but at the slow corner the vernier needs up to 11.5 ns, so
-the code of the last 40 MS/s conversion can be lost. MODE must be steady from
+across the change. The transistor vernier's later delay comparators decide
+after that capture at every corner, at the slow corner up to 11.5 ns after
+launch, so the code of the last 40 MS/s conversion can be lost at any corner
+when its fine count is large. MODE must be steady from
 1 ns before to 0.5 ns after that edge, because a change inside it can leave the
 two halves of the decode on different schedules for one conversion.
