@@ -436,6 +436,13 @@ the sign-off run behind each row.
      - ``make setup`` installs klayout; the fallback makes a virtual
        environment; the README lists the tools.
      - ``.ci/run`` on a clean clone.
+   * - TR-14
+     - Amplify loop by double injection: 54.6 deg at ff_hot, 51.8 at ff, 1.32 V,
+       -40 C; ``opamp_lg``'s dummy gates read 55.7, and it ran three corners.
+     - minor
+     - Miller capacitors 97 to 123 fF.
+     - ``opamp_lg`` by double injection; rows ``opamp_pm``,
+       ``opamp_pm_crossed``.
    * - TR-15
      - The README said a 1-to-0 MODE change loses a code only at ss_cold; the
        trim procedure forced coarse decisions, which no pin allows.

@@ -45,14 +45,14 @@ def values(path):
 
 
 def figures(folder):
-    """The `name = number` lines a bench printed in one run folder."""
-    for name in ("command.log", "run.log"):
-        path = folder / name
-        if path.exists():
-            return {match.group(1): float(match.group(2))
-                    for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", path.read_text())}
-    say(f"no bench log in {folder}: its figures read 'not in this run'")
-    return {}
+    """The `name = number` lines a bench and its post script printed in one run folder."""
+    logs = [folder / name for name in ("command.log", "run.log", "post.log") if (folder / name).exists()]
+    if not logs:
+        say(f"no bench log in {folder}: its figures read 'not in this run'")
+        return {}
+    return {match.group(1): float(match.group(2))
+            for path in logs
+            for match in re.finditer(r"(?m)^(\w+)\s*=\s*([-+0-9.eE]+)\s*$", path.read_text())}
 
 
 MISSING = "not in this run"
@@ -281,6 +281,8 @@ def main():
         """A row's worst figure from the benches' own logs, where the run wrote no table."""
         logs = {"sub_settle_slow": [figures(spec / "sub_settle" / "ss_cold").get("err_mv")],
                 "opamp_pm": [figures(spec / "opamp_lg" / corner).get("pm_deg") for corner in CORNERS],
+                "opamp_pm_crossed": [figures(folder).get("pm_deg")
+                                     for folder in sorted((spec / "opamp_lg").glob("*_temp_*"))] or [None],
                 "opamp_cm_pm": [figures(spec / "opamp_lg" / corner).get("cm_pm_deg") for corner in CORNERS],
                 "startup": [start[corner].get("ready_ns") for corner in CORNERS],
                 "v2d_linearity": [lin[corner].get("err_lsb") for corner in CORNERS]}.get(name, [None])
@@ -380,6 +382,7 @@ def main():
     for name, text, unit in (("cmp_offset_sigma", "coarse comparator offset sigma, 30 samples", "mV"),
                              ("sub_settle_slow", "subtractor error 15 ns after the DAC switches, ss_cold", "mV"),
                              ("opamp_pm", "op-amp phase margin, amplify loop", "deg"),
+                             ("opamp_pm_crossed", "the same at 1.08 and 1.32 V and -40 and 105 C, each corner's process (project row)", "deg"),
                              ("opamp_cm_pm", "op-amp common-mode loop phase margin", "deg"),
                              ("startup", "start-up to settled operation", "ns"),
                              ("v2d_linearity", "V2D delay from its best-fit line", "LSB")):
@@ -388,8 +391,9 @@ def main():
         if value is None:
             value, source = fallback(name), "schematic" if name != "v2d_linearity" else "extracted"
         limit = {"cmp_offset_sigma": "at most 7 mV", "sub_settle_slow": "at most 1.5 mV", "opamp_pm": "at least 55 deg",
-                 "opamp_cm_pm": "at least 55 deg", "startup": "at most 1000 ns", "v2d_linearity": "at most 0.5 LSB"}[name]
-        lines.append(f"| {text} | {limit} | {show(value, '.3g', ' ' + unit)} (worst corner) | {source} |")
+                 "opamp_pm_crossed": "at least 55 deg", "opamp_cm_pm": "at least 55 deg", "startup": "at most 1000 ns", "v2d_linearity": "at most 0.5 LSB"}[name]
+        where = "worst crossing" if name.endswith("_crossed") else "worst corner"
+        lines.append(f"| {text} | {limit} | {show(value, '.3g', ' ' + unit)} ({where}) | {source} |")
     value, source = row("v2d_linearity_extracted", table=v2d)
     lines.append(f"| extracted V2D delay from its best-fit line | at most 0.5 LSB | {show(value, '.3g', ' LSB')} (worst corner) | extracted |")
     lines += [

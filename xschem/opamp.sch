@@ -118,12 +118,12 @@ C {lab_pin.sym} 20 750 0 1 {name=l72 lab=OUTN}
 C {lab_pin.sym} -20 780 0 0 {name=l73 lab=VCM}
 C {lab_pin.sym} 20 810 0 1 {name=l74 lab=SN}
 C {lab_pin.sym} 20 780 0 1 {name=l75 lab=VSS}
-T {Miller 96 fF: loop UGF 100-120 MHz} 300 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 780 0 0 {name=CC1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+T {Miller 123 fF: PM 58 deg, UGF 127 MHz at ff, 1.32 V, -40 C} 300 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 780 0 0 {name=CC1 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 750 0 1 {name=l76 lab=X1N}
 C {lab_pin.sym} 260 810 0 1 {name=l77 lab=ZP}
 T {Miller twin} 560 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 780 0 0 {name=CC2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 780 0 0 {name=CC2 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 750 0 1 {name=l78 lab=X1P}
 C {lab_pin.sym} 520 810 0 1 {name=l79 lab=ZN}
 T {0.9 kOhm: zero near 1/gm2} 820 700 0 0 0.2 0.2 {}

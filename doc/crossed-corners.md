@@ -26,11 +26,22 @@ own, so you judge each figure against the limit of its sign-off row in the table
 | ff_hot_rcslow | ff | 1.32 | 105 | wcs |
 | tt_cold_rcfast | tt | 1.2 | -40 | bcs |
 | tt_hot_rcslow | tt | 1.2 | 105 | wcs |
+| ss_m40c_1v08, ss_m40c_1v32 | ss | 1.08, 1.32 | -40 | typical |
+| ss_105c_1v08, ss_105c_1v32 | ss | 1.08, 1.32 | 105 | typical |
+| ff_m40c_1v08, ff_m40c_1v32 | ff | 1.08, 1.32 | -40 | typical |
+| ff_105c_1v08, ff_105c_1v32 | ff | 1.08, 1.32 | 105 | typical |
+
+The last eight are the supply and temperature crossings of the slow and fast transistors with
+typical resistors and capacitors. They are run for the op-amp loop only. In CI the row
+opamp_pm_crossed runs the same crossings at each sign-off corner's process, with that corner's
+resistors and capacitors.
 
 ## Results
 
 Every figure is from the schematic (estimated wire loads, the V2D as its schematic), simulated with
-`signoff sim` on the configuration above on 2026-12-20. The sampling switch is the one with its own
+`signoff sim` on the configuration above on 2026-12-20, except the op-amp loop's and the
+subtractor's, which were simulated again on 2026-12-21 with the present Miller capacitors. The
+start-up figures were made with the earlier 97 fF Miller capacitors. The sampling switch is the one with its own
 internal rail (VDDL) and the 13 um square boot capacitor. The DAC switch figures were made earlier
 the same day and do not depend on the sampling switch.
 
@@ -100,40 +111,49 @@ The offsets are mismatch-free, so they show the systematic part only.
 
 | corner | error at 15 ns (mV) | offset at zero residue (mV) | met |
 |---|---|---|---|
-| sf | 0.010 | 0.143 | yes |
-| fs | 0.017 | 0.191 | yes |
-| ff_hot_low | 0.072 | 0.341 | yes |
-| ss_cold_high | 0.021 | 0.411 | yes |
-| ss_cold_rcfast | 0.011 | 0.651 | yes |
-| ff_hot_rcslow | 0.042 | 0.632 | yes |
-| tt_cold_rcfast | 0.012 | 0.245 | yes |
-| tt_hot_rcslow | 0.101 | 0.526 | yes |
+| sf | 0.036 | 0.260 | yes |
+| fs | 0.019 | 0.236 | yes |
+| ff_hot_low | 0.097 | 0.511 | yes |
+| ss_cold_high | 0.019 | 0.404 | yes |
+| ss_cold_rcfast | 0.012 | 0.972 | yes |
+| ff_hot_rcslow | 0.108 | 0.652 | yes |
+| tt_cold_rcfast | 0.014 | 0.205 | yes |
+| tt_hot_rcslow | 0.113 | 0.492 | yes |
 
-ss_cold_rcfast differs from ss_cold only in its resistors and capacitors and reads 0.65 mV at zero
-residue, where ss_cold reads 2.9 to 3.0 mV (sign-off runs of the same day). The residue that the
+ss_cold_rcfast differs from ss_cold only in its resistors and capacitors and reads 0.97 mV at zero
+residue, where ss_cold reads 2.91 mV (design run of the same day). The residue that the
 subtractor's reset leaves behind therefore grows with the worst-case resistors and capacitors,
 and no crossing comes near the row.
 
 ### Op-amp loop
 
+The op-amp figures come from opamp_lg as it stands now (double injection at the op-amp's input
+pins, the worse of coarse codes 3 and 4), on the schematic with the extracted V2D as its load,
+simulated with `signoff sim` on 2026-12-21 with the 123 fF Miller capacitors.
+
 | corner | phase margin (deg) | common-mode phase margin (deg) | met |
 |---|---|---|---|
-| sf | 60.7 | 59.0 | yes |
-| fs | 59.5 | 61.1 | yes |
-| ff_hot_low | 59.8 | 60.2 | yes |
-| ss_cold_high | 60.9 | 57.4 | yes |
-| ss_cold_rcfast | 58.7 | 56.8 | yes, but the run stopped (below) |
-| ff_hot_rcslow | 62.5 | 62.5 | yes |
-| tt_cold_rcfast | 57.5 | 59.5 | yes |
-| tt_hot_rcslow | 63.2 | 61.6 | yes |
+| sf | 62.9 | 64.8 | yes |
+| fs | 62.3 | 66.7 | yes |
+| ff_hot_low | 61.9 | 65.7 | yes |
+| ss_cold_high | 63.4 | 63.2 | yes |
+| ss_cold_rcfast | 60.7 | 62.0 | yes |
+| ff_hot_rcslow | 65.1 | 67.8 | yes |
+| tt_cold_rcfast | 59.6 | 64.9 | yes |
+| tt_hot_rcslow | 65.7 | 67.1 | yes |
+| ss_m40c_1v08 | 63.0 | 63.6 | yes |
+| ss_m40c_1v32 | 61.2 | 61.6 | yes |
+| ss_105c_1v08 | 64.7 | 63.8 | yes |
+| ss_105c_1v32 | 63.6 | 62.4 | yes |
+| ff_m40c_1v08 | 61.8 | 67.4 | yes |
+| ff_m40c_1v32 | 60.8 | 65.9 | yes |
+| ff_105c_1v08 | 64.1 | 67.3 | yes |
+| ff_105c_1v32 | 63.0 | 66.3 | yes |
 
-At ss_cold_rcfast both margins were measured, and then the deck's last ac run, the reset
-configuration (no row), found no operating point: gmin stepping, source stepping and the
-transient operating point all failed. That run holds PHS high, so the sampling switch is on and
-its boosted gate and top plate have no DC path at all (only leakage sets them), which the deck
-does not pin. `signoff sim` counts the stopped run as a failure, so this crossing is open until
-the deck sets those nodes. The smallest margin, 56.8 deg for the common mode at ss_cold_rcfast,
-keeps 1.8 deg to the row.
+The margin is smallest where the devices are fast or cold and the capacitors are at bcs, which
+raises the loop's unity-gain frequency (116 MHz at tt_cold_rcfast against 92 MHz at tt). With
+the 97 fF Miller capacitors that came before, ff_m40c_1v32 read 54.4 deg and ff_m40c_1v08
+55.6 deg (design note "Op-amp: phase margin below 55 deg with fast devices at 1.32 V").
 
 ### Start-up
 
@@ -183,5 +203,4 @@ keeps at least 7 codes of margin everywhere.
 
 At the crossed corners the flash, residue and start-up blocks meet every row. The V2D misses its
 linearity at the three cold crossings and its gain-at-code-16 row at ff_hot_low, for the reasons
-above, and the op-amp bench's reset-configuration ac run (no row) finds no operating point at
-ss_cold_rcfast. These stay open in signoff/pending.
+above. These stay open in signoff/pending.
