@@ -111,8 +111,9 @@ set vdd_level = $&vdd_level
 
 * five conversions with the real switched-capacitor CMFB from VSHIFT's own level; CMC and the
 * output common mode late in the amplify phases of the fourth (code 3) and fifth (code 4).
-* Moving CMC to VBN first left no operating point at ss_cold.
-tran 20p 238.5n
+* Moving CMC to VBN first left no operating point at ss_cold. A 100 ps step reads the same
+* margins within 0.01 deg as 20 ps (ff, 1.32 V, -40 C) in half the time; the edges are breakpoints.
+tran 100p 238.5n
 let cm_tran = (v(outp)+v(outn))/2
 meas tran cmc_code3 find v(cmc) at=188n
 meas tran cm_code3 find cm_tran at=188n

@@ -437,12 +437,11 @@ the sign-off run behind each row.
        environment; the README lists the tools.
      - ``.ci/run`` on a clean clone.
    * - TR-14
-     - Amplify loop by double injection: 54.6 deg at ff_hot, 51.8 at ff, 1.32 V,
-       -40 C; ``opamp_lg``'s dummy gates read 55.7, and it ran three corners.
+     - Amplify loop 54.6 deg at ff_hot, 51.8 at ff, 1.32 V, -40 C by double
+       injection; the dummy-gate bench read 55.7 at three corners.
      - minor
-     - Miller capacitors 97 to 123 fF.
-     - ``opamp_lg`` by double injection; rows ``opamp_pm``,
-       ``opamp_pm_crossed``.
+     - Second stage 120 uA a side; larger Miller capacitors moved a bin code.
+     - ``opamp_lg``; row ``opamp_pm_crossed``.
    * - TR-15
      - The README said a 1-to-0 MODE change loses a code only at ss_cold; the
        trim procedure forced coarse decisions, which no pin allows.

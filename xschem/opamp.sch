@@ -82,51 +82,51 @@ C {lab_pin.sym} 20 490 0 1 {name=l48 lab=X1P}
 C {lab_pin.sym} -20 520 0 0 {name=l49 lab=VB}
 C {lab_pin.sym} 20 550 0 1 {name=l50 lab=VSS}
 C {lab_pin.sym} 20 520 0 1 {name=l51 lab=VSS}
-T {second stage 80 uA, gm 1 mS, Vsg 0.55 V at ss_cold} 300 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 260 520 0 0 {name=M14 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {second stage 120 uA, gm 1.5 mS: output pole past the UGF; Vsg 0.55 V at ss_cold} 300 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 260 520 0 0 {name=M14 l=0.3u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 280 550 0 1 {name=l52 lab=OUTP}
 C {lab_pin.sym} 240 520 0 0 {name=l53 lab=X1N}
 C {lab_pin.sym} 280 490 0 1 {name=l54 lab=VDD}
 C {lab_pin.sym} 280 520 0 1 {name=l55 lab=VDD}
 T {second stage twin} 560 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=M15 l=0.3u w=40u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 520 520 0 0 {name=M15 l=0.3u w=60u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 540 550 0 1 {name=l56 lab=OUTN}
 C {lab_pin.sym} 500 520 0 0 {name=l57 lab=X1P}
 C {lab_pin.sym} 540 490 0 1 {name=l58 lab=VDD}
 C {lab_pin.sym} 540 520 0 1 {name=l59 lab=VDD}
-T {80 uA sink on CMC: fast CM path} 820 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=M16 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {120 uA sink on CMC: fast CM path} 820 440 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 520 0 0 {name=M16 l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 490 0 1 {name=l60 lab=SP}
 C {lab_pin.sym} 760 520 0 0 {name=l61 lab=CMC}
 C {lab_pin.sym} 800 550 0 1 {name=l62 lab=VSS}
 C {lab_pin.sym} 800 520 0 1 {name=l63 lab=VSS}
 T {sink twin} 1080 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=M17 l=1u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1040 520 0 0 {name=M17 l=1u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1060 490 0 1 {name=l64 lab=SN}
 C {lab_pin.sym} 1020 520 0 0 {name=l65 lab=CMC}
 C {lab_pin.sym} 1060 550 0 1 {name=l66 lab=VSS}
 C {lab_pin.sym} 1060 520 0 1 {name=l67 lab=VSS}
 T {sink cascode at VCM: output down to 0.5 V} 1340 440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=M18 l=0.3u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1300 520 0 0 {name=M18 l=0.3u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1320 490 0 1 {name=l68 lab=OUTP}
 C {lab_pin.sym} 1280 520 0 0 {name=l69 lab=VCM}
 C {lab_pin.sym} 1320 550 0 1 {name=l70 lab=SP}
 C {lab_pin.sym} 1320 520 0 1 {name=l71 lab=VSS}
 T {cascode twin} 40 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M19 l=0.3u w=16u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 780 0 0 {name=M19 l=0.3u w=24u ng=12 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 750 0 1 {name=l72 lab=OUTN}
 C {lab_pin.sym} -20 780 0 0 {name=l73 lab=VCM}
 C {lab_pin.sym} 20 810 0 1 {name=l74 lab=SN}
 C {lab_pin.sym} 20 780 0 1 {name=l75 lab=VSS}
-T {Miller 123 fF: PM 58 deg, UGF 127 MHz at ff, 1.32 V, -40 C} 300 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 260 780 0 0 {name=CC1 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+T {Miller 97 fF: PM 58.7 deg, UGF 145 MHz at ff, 1.32 V, -40 C} 300 700 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 260 780 0 0 {name=CC1 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 260 750 0 1 {name=l76 lab=X1N}
 C {lab_pin.sym} 260 810 0 1 {name=l77 lab=ZP}
 T {Miller twin} 560 700 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 520 780 0 0 {name=CC2 model=cap_cmim w=9u l=9u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 520 780 0 0 {name=CC2 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 520 750 0 1 {name=l78 lab=X1P}
 C {lab_pin.sym} 520 810 0 1 {name=l79 lab=ZN}
-T {0.9 kOhm: zero near 1/gm2} 820 700 0 0 0.2 0.2 {}
+T {0.9 kOhm: above 1/gm2 (0.67 kOhm), zero in the left half-plane} 820 700 0 0 0.2 0.2 {}
 C {sg13g2_pr/rppd.sym} 780 780 0 0 {name=RZ1 w=1u l=3u model=rppd body=VSS spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 780 750 0 1 {name=l80 lab=ZP}
 C {lab_pin.sym} 780 810 0 1 {name=l81 lab=OUTP}

@@ -61,8 +61,8 @@ The figures below come from sign-off runs (`signoff run signoff/adc.toml` and
 `signoff run signoff/v2d.toml`, signoff 1.6c) made by this project's CI script on
 clean clones, and name their run: **A** is the run of commit 22a71b3 on
 2026-12-21, **B** the run of commit 0e99480 on 2026-12-20, for rows whose
-circuit and bench have not changed since. The op-amp, subtractor and start-up rows come from design runs
-(`signoff sim`) of 2026-12-21 on the op-amp with its 123 fF Miller capacitors. The tables each run wrote are in
+circuit and bench have not changed since. The op-amp and subtractor rows come from design runs
+(`signoff sim`) of 2026-12-22 on the op-amp with its 120 uA second stage. The tables each run wrote are in
 build/signoff/adc/spec/ and build/signoff/v2d/spec/. The V2D is simulated from its
 extracted layout, every other block from its schematic with wire estimates, and
 the model from its parameters, which its bench takes from block simulations in
@@ -85,11 +85,11 @@ the same run and corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
 | Logic routed: violations; setup and hold slack at slow and fast Liberty, 5 % derate | 0; at least 0 ns | 0; setup 0.118 and 0.631 ns, hold 0.283 and 0.087 ns | routed layout with extracted parasitics, A | met |
 | Comparator offset sigma, T8, 30 samples (cmp_offset) | at most 7 mV | 3.71 mV; T2 3.89 mV, T14 3.59 mV | schematic, B | met |
 | Comparator offset mean +- 3 sigma, T2, T8, T14, every corner (project rows) | within 19 mV | -15.7 to 11.9 mV | schematic, B | met |
-| Subtractor error 15 ns after the DAC switches, ss_cold (sub_settle) | at most 1.5 mV | 0.041 mV | schematic, design run of 2026-12-21 | met |
-| Subtractor output at zero residue (project row) | within 3 mV | 0.23 to 2.91 mV | schematic, design runs of 2026-12-21 | met |
-| Op-amp phase margin, amplify loop by double injection at its input pins, worse of coarse codes 3 and 4 (opamp_lg) | at least 55 deg | 60.7, 62.8 and 65.2 deg at ff_hot, tt and ss_cold | schematic with the extracted V2D as load, design runs of 2026-12-21 | met |
-| The same at 1.08 and 1.32 V and -40 and 105 C, each corner's process and resistors (project row) | at least 55 deg | 58.2 deg at ff, 1.32 V, -40 C; 58.2 to 66.6 deg over the twelve crossings | schematic, design runs of 2026-12-21 | met |
-| Op-amp common-mode loop phase margin (opamp_lg) | at least 55 deg | 64.6 to 66.1 deg; 63.2 deg at the crossings | schematic, design runs of 2026-12-21 | met |
+| Subtractor error 15 ns after the DAC switches, ss_cold (sub_settle) | at most 1.5 mV | 0.051 mV | schematic, design run of 2026-12-22 | met |
+| Subtractor output at zero residue (project row) | within 3 mV | 0.22 to 2.65 mV | schematic, design runs of 2026-12-22 | met |
+| Op-amp phase margin, amplify loop by double injection at its input pins, worse of coarse codes 3 and 4 (opamp_lg) | at least 55 deg | 61.2, 63.5 and 66.2 deg at ff_hot, tt and ss_cold | schematic with the extracted V2D as load, design runs of 2026-12-22 | met |
+| The same at 1.08 and 1.32 V and -40 and 105 C, each corner's process and resistors (project row) | at least 55 deg | 58.7 deg at ff, 1.32 V, -40 C; 58.7 to 67.6 deg over the twelve crossings | schematic, design runs of 2026-12-22 | met |
+| Op-amp common-mode loop phase margin (opamp_lg) | at least 55 deg | 67.7 to 69.5 deg; 65.6 deg at the crossings | schematic, design runs of 2026-12-22 | met |
 | Start-up over 28 conversions, the last three within 2 mV (startup) | at most 1000 ns | 201, 351 and 351 ns at tt, ss_cold and ff_hot | schematic, design runs of 2026-12-21 | met |
 | V2D delay difference from its best-fit line, in vernier steps, at 600 mV and at the subtractor's settled common mode (v2d_lin) | at most 0.5 LSB | 0.26, 0.64 and 0.16 LSB at tt, ss_cold, ff_hot | extracted, A | missed at ss_cold |
 | The same in the V2D's own configuration (signoff/v2d.toml) | at most 0.5 LSB | 0.26, 0.64 and 0.16 LSB | extracted, A | missed at ss_cold |

@@ -32,7 +32,7 @@ own, so you judge each figure against the limit of its sign-off row in the table
 | ff_105c_1v08, ff_105c_1v32 | ff | 1.08, 1.32 | 105 | typical |
 
 The last eight are the supply and temperature crossings of the slow and fast transistors with
-typical resistors and capacitors. They are run for the op-amp loop only. In CI the row
+typical resistors and capacitors. They are run for the op-amp loop and the subtractor only. In CI the row
 opamp_pm_crossed runs the same crossings at each sign-off corner's process, with that corner's
 resistors and capacitors.
 
@@ -40,8 +40,8 @@ resistors and capacitors.
 
 Every figure is from the schematic (estimated wire loads, the V2D as its schematic), simulated with
 `signoff sim` on the configuration above on 2026-12-20, except the op-amp loop's and the
-subtractor's, which were simulated again on 2026-12-21 with the present Miller capacitors. The
-start-up figures were made with the earlier 97 fF Miller capacitors. The sampling switch is the one with its own
+subtractor's, which were simulated again on 2026-12-22 with the present op-amp (a second stage of
+120 uA a side). The start-up figures were made with the earlier op-amp (80 uA a side). The sampling switch is the one with its own
 internal rail (VDDL) and the 13 um square boot capacitor. The DAC switch figures were made earlier
 the same day and do not depend on the sampling switch.
 
@@ -111,17 +111,25 @@ The offsets are mismatch-free, so they show the systematic part only.
 
 | corner | error at 15 ns (mV) | offset at zero residue (mV) | met |
 |---|---|---|---|
-| sf | 0.036 | 0.260 | yes |
-| fs | 0.019 | 0.236 | yes |
-| ff_hot_low | 0.097 | 0.511 | yes |
-| ss_cold_high | 0.019 | 0.404 | yes |
-| ss_cold_rcfast | 0.012 | 0.972 | yes |
-| ff_hot_rcslow | 0.108 | 0.652 | yes |
-| tt_cold_rcfast | 0.014 | 0.205 | yes |
-| tt_hot_rcslow | 0.113 | 0.492 | yes |
+| sf | 0.055 | 0.230 | yes |
+| fs | 0.009 | 0.240 | yes |
+| ff_hot_low | 0.040 | 0.344 | yes |
+| ss_cold_high | 0.029 | 0.391 | yes |
+| ss_cold_rcfast | 0.031 | 0.609 | yes |
+| ff_hot_rcslow | 0.053 | 0.689 | yes |
+| tt_cold_rcfast | 0.016 | 0.199 | yes |
+| tt_hot_rcslow | 0.085 | 0.531 | yes |
+| ss_m40c_1v08 | 0.040 | 1.449 | yes |
+| ss_m40c_1v32 | 0.024 | 0.422 | yes |
+| ss_105c_1v08 | 0.122 | 2.256 | yes |
+| ss_105c_1v32 | 0.087 | 0.584 | yes |
+| ff_m40c_1v08 | 0.006 | -0.080 | yes |
+| ff_m40c_1v32 | 0.012 | 1.058 | yes |
+| ff_105c_1v08 | 0.062 | 0.481 | yes |
+| ff_105c_1v32 | 0.031 | 0.674 | yes |
 
-ss_cold_rcfast differs from ss_cold only in its resistors and capacitors and reads 0.97 mV at zero
-residue, where ss_cold reads 2.91 mV (design run of the same day). The residue that the
+ss_cold_rcfast differs from ss_cold only in its resistors and capacitors and reads 0.61 mV at zero
+residue, where ss_cold reads 2.65 mV (design run of the same day). The residue that the
 subtractor's reset leaves behind therefore grows with the worst-case resistors and capacitors,
 and no crossing comes near the row.
 
@@ -129,30 +137,30 @@ and no crossing comes near the row.
 
 The op-amp figures come from opamp_lg as it stands now (double injection at the op-amp's input
 pins, the worse of coarse codes 3 and 4), on the schematic with the extracted V2D as its load,
-simulated with `signoff sim` on 2026-12-21 with the 123 fF Miller capacitors.
+simulated with `signoff sim` on 2026-12-22 with the 120 uA second stage.
 
 | corner | phase margin (deg) | common-mode phase margin (deg) | met |
 |---|---|---|---|
-| sf | 62.9 | 64.8 | yes |
-| fs | 62.3 | 66.7 | yes |
-| ff_hot_low | 61.9 | 65.7 | yes |
-| ss_cold_high | 63.4 | 63.2 | yes |
-| ss_cold_rcfast | 60.7 | 62.0 | yes |
-| ff_hot_rcslow | 65.1 | 67.8 | yes |
-| tt_cold_rcfast | 59.6 | 64.9 | yes |
-| tt_hot_rcslow | 65.7 | 67.1 | yes |
-| ss_m40c_1v08 | 63.0 | 63.6 | yes |
-| ss_m40c_1v32 | 61.2 | 61.6 | yes |
-| ss_105c_1v08 | 64.7 | 63.8 | yes |
-| ss_105c_1v32 | 63.6 | 62.4 | yes |
-| ff_m40c_1v08 | 61.8 | 67.4 | yes |
-| ff_m40c_1v32 | 60.8 | 65.9 | yes |
-| ff_105c_1v08 | 64.1 | 67.3 | yes |
-| ff_105c_1v32 | 63.0 | 66.3 | yes |
+| sf | 63.8 | 67.8 | yes |
+| fs | 63.0 | 70.2 | yes |
+| ff_hot_low | 62.7 | 69.0 | yes |
+| ss_cold_high | 64.2 | 65.6 | yes |
+| ss_cold_rcfast | 61.8 | 65.1 | yes |
+| ff_hot_rcslow | 65.7 | 70.6 | yes |
+| tt_cold_rcfast | 60.3 | 68.8 | yes |
+| tt_hot_rcslow | 66.5 | 69.7 | yes |
+| ss_m40c_1v08 | 64.1 | 66.5 | yes |
+| ss_m40c_1v32 | 62.0 | 64.2 | yes |
+| ss_105c_1v08 | 65.7 | 66.0 | yes |
+| ss_105c_1v32 | 64.4 | 64.4 | yes |
+| ff_m40c_1v08 | 62.6 | 71.6 | yes |
+| ff_m40c_1v32 | 61.3 | 69.8 | yes |
+| ff_105c_1v08 | 64.8 | 70.5 | yes |
+| ff_105c_1v32 | 63.6 | 69.2 | yes |
 
 The margin is smallest where the devices are fast or cold and the capacitors are at bcs, which
-raises the loop's unity-gain frequency (116 MHz at tt_cold_rcfast against 92 MHz at tt). With
-the 97 fF Miller capacitors that came before, ff_m40c_1v32 read 54.4 deg and ff_m40c_1v08
+raises the loop's unity-gain frequency (132 MHz at tt_cold_rcfast against 106 MHz at tt). With
+the 80 uA second stage that came before, ff_m40c_1v32 read 54.4 deg and ff_m40c_1v08
 55.6 deg (design note "Op-amp: phase margin below 55 deg with fast devices at 1.32 V").
 
 ### Start-up
