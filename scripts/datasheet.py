@@ -390,6 +390,9 @@ def main():
         value, source = row(name, pick=pick)
         if value is None:
             value, source = fallback(name), "schematic" if name != "v2d_linearity" else "extracted"
+        elif name == "v2d_linearity":
+            # signoff labels the row by the bench's undrawn cells; the V2D in it is the extracted one
+            source = "schematic with the extracted V2D"
         limit = {"cmp_offset_sigma": "at most 7 mV", "sub_settle_slow": "at most 1.5 mV", "opamp_pm": "at least 55 deg",
                  "opamp_pm_crossed": "at least 55 deg", "opamp_cm_pm": "at least 55 deg", "startup": "at most 1000 ns", "v2d_linearity": "at most 0.5 LSB"}[name]
         where = "worst crossing" if name.endswith("_crossed") else "worst corner"

@@ -59,10 +59,9 @@ fired and F counts the delay comparators at which the UP edge still led.
 
 The figures below come from sign-off runs (`signoff run signoff/adc.toml` and
 `signoff run signoff/v2d.toml`, signoff 1.6c) made by this project's CI script on
-clean clones, and name their run: **A** is the run of commit 22a71b3 on
-2026-12-21, **B** the run of commit 0e99480 on 2026-12-20, for rows whose
-circuit and bench have not changed since. The op-amp and subtractor rows come from design runs
-(`signoff sim`) of 2026-12-22 on the op-amp with its 120 uA second stage. The tables each run wrote are in
+clean clones, and name their run: **C** is the run of commit e2757f4 on
+2026-12-22, **A** the run of commit 22a71b3 on 2026-12-21, for the row that C
+could not measure. The tables each run wrote are in
 build/signoff/adc/spec/ and build/signoff/v2d/spec/. The V2D is simulated from its
 extracted layout, every other block from its schematic with wire estimates, and
 the model from its parameters, which its bench takes from block simulations in
@@ -71,41 +70,40 @@ the same run and corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
 
 | row | limit | result | source, run | status |
 |---|---|---|---|---|
-| Typical ramp before trim, INL after endpoint fit (ramp_tt) | within 1 LSB | 1 LSB; located DNL 0.39 LSB, no missing code, every code within 1 LSB of its ideal | schematic with extracted V2D, B (in A the bench reached its time limit) | met |
-| Power, typical ramp (ramp_tt) | at most 3.0 mW | 2.67 mW (VDD, references, IBIAS and CLK, with the timing logic's transistor run, before the 40 MS/s decode) | schematic, B | met |
-| Model against the transistors on the typical ramp (model_agreement_tt) | within 1 LSB | not measured yet: in A the ramp reached its time limit; the model part alone, on the ideal codes, read 1 LSB | model and schematic | not measured |
-| Typical ramp: output codes against the located transfer (project row) | 0 | 3 codes, each 0.09 to 0.13 LSB past a transition, lost to the delay comparator's offset | schematic, B | missed |
-| One conversion at the centre of each coarse bin, tt (project row) | within 1 LSB | 1 LSB; every coarse code right | schematic, B | met |
+| Typical ramp before trim, INL after endpoint fit (ramp_tt) | within 1 LSB | 1 LSB; located DNL 0.37 LSB, no missing code, every code within 1 LSB of its ideal | schematic with extracted V2D, C | met |
+| Power, typical ramp (ramp_tt) | at most 3.0 mW | 2.78 mW (VDD, references, IBIAS and CLK, with the timing logic's transistor run) | schematic, C | met |
+| Model against the transistors on the typical ramp (model_agreement_tt) | within 1 LSB | 1 LSB | model and schematic, C | met |
+| Typical ramp: output codes against the located transfer (project row) | 0 | 3 codes, each 0.09 to 0.13 LSB past a transition, lost to the delay comparator's offset | schematic, C | missed |
+| One conversion at the centre of each coarse bin, tt (project row) | within 1 LSB | 1 LSB; every coarse code right | schematic, C | met |
 | Ramp after trim at every corner: DNL, missing codes, monotonic (`make ramp-corners`, not in CI) | 0.75 LSB, 0, 0 | ss_cold (trim code 21): 0.98 LSB, 0, 0; ff_hot (trim code 26): 0.80 LSB, 0, 2 steps down; tt after trim not run | schematic, commits 5938455 and 790a48d, five trim codes from today's circuit | missed |
-| Model SNDR, the specification's die after trim, 1 MHz tone (model_sndr) | at least 44 dB | 44.7, 43.0 and 45.7 dB at tt, ss_cold, ff_hot | model, A | missed at ss_cold |
-| Model SNDR over 30 fixed-seed dies, median and worst (project rows) | at least 44 dB | median 25.6, 25.2, 26.4 dB; worst 18.7, 19.0, 18.7 dB; 29 to 30 of 30 dies cannot be trimmed | model, A | missed |
-| Model full-range INL and DNL, nominal die (endpoint fit) | | INL 0.20, 0.35, 0.16 LSB; DNL 0.13 LSB at every corner | model, A | printed |
-| Model coarse thresholds from the flash's run, largest error (project row) | at most 19 mV | 2.49 mV | schematic, design run of 90241e4 | met |
-| Logic bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | 0, 0 (2,449 conversions checked, both modes) | RTL around the ideal model, A | met |
-| Logic routed: violations; setup and hold slack at slow and fast Liberty, 5 % derate | 0; at least 0 ns | 0; setup 0.118 and 0.631 ns, hold 0.283 and 0.087 ns | routed layout with extracted parasitics, A | met |
-| Comparator offset sigma, T8, 30 samples (cmp_offset) | at most 7 mV | 3.71 mV; T2 3.89 mV, T14 3.59 mV | schematic, B | met |
-| Comparator offset mean +- 3 sigma, T2, T8, T14, every corner (project rows) | within 19 mV | -15.7 to 11.9 mV | schematic, B | met |
-| Subtractor error 15 ns after the DAC switches, ss_cold (sub_settle) | at most 1.5 mV | 0.051 mV | schematic, design run of 2026-12-22 | met |
-| Subtractor output at zero residue (project row) | within 3 mV | 0.22 to 2.65 mV | schematic, design runs of 2026-12-22 | met |
-| Op-amp phase margin, amplify loop by double injection at its input pins, worse of coarse codes 3 and 4 (opamp_lg) | at least 55 deg | 61.2, 63.5 and 66.2 deg at ff_hot, tt and ss_cold | schematic with the extracted V2D as load, design runs of 2026-12-22 | met |
-| The same at 1.08 and 1.32 V and -40 and 105 C, each corner's process and resistors (project row) | at least 55 deg | 58.7 deg at ff, 1.32 V, -40 C; 58.7 to 67.6 deg over the twelve crossings | schematic, design runs of 2026-12-22 | met |
-| Op-amp common-mode loop phase margin (opamp_lg) | at least 55 deg | 67.7 to 69.5 deg; 65.6 deg at the crossings | schematic, design runs of 2026-12-22 | met |
-| Start-up over 28 conversions, the last three within 2 mV (startup) | at most 1000 ns | 201, 351 and 351 ns at tt, ss_cold and ff_hot | schematic, design runs of 2026-12-21 | met |
-| V2D delay difference from its best-fit line, in vernier steps, at 600 mV and at the subtractor's settled common mode (v2d_lin) | at most 0.5 LSB | 0.26, 0.64 and 0.16 LSB at tt, ss_cold, ff_hot | extracted, A | missed at ss_cold |
-| The same in the V2D's own configuration (signoff/v2d.toml) | at most 0.5 LSB | 0.26, 0.64 and 0.16 LSB | extracted, A | missed at ss_cold |
-| V2D layout: DRC, LVS, extraction (signoff/v2d.toml) | clean, matched | no violation; devices and ports match; 3,688 um2 | layout, A | met |
-| V2D gain against the vernier step at code 16 (project row) | 0.9 to 1.1 | 0.947 to 0.972 | extracted, A | met |
-| Trim margin (project row) | at least 1 code | 11 to 13 codes (codes 20, 18, 20; 20, 18, 22 at the subtractor's common mode) | extracted, A | met |
-| Sampling switch stress (project row) | at most 1.32 V | 1.185 to 1.300 V | schematic, B | met |
-| DAC switch resistance (project row) | at most 1 kohm | 549 to 625 ohm | schematic, B | met |
-| Vernier step sigma a stage, 30 samples (project rows) | at most 0.5 ps | 6.9 to 15.5 ps (stage to stage 5.4 to 9.5 ps); three sizing attempts, best 3.09 ps on an unusable step | schematic, B | out of reach |
-| Delay-comparator offset sigma, 30 samples (project row) | at most 1.0 ps | 2.2 to 6.2 ps; three sizing attempts, best 2.13 ps at tt | schematic, B | out of reach |
-| V2D offset sigma, 30 samples (project row) | at most 0.21 LSB | 5.0 to 6.4 LSB; three sizing attempts, best 4.17 LSB extracted | extracted, B and design runs | out of reach |
+| Model SNDR, the specification's die after trim, 1 MHz tone (model_sndr) | at least 44 dB | 44.6, 42.9 and 45.8 dB at tt, ss_cold, ff_hot | model, C | missed at ss_cold |
+| Model SNDR over 30 fixed-seed dies, median and worst (project rows) | at least 44 dB | median 25.6, 25.2, 26.4 dB; worst 18.7, 19.0, 18.7 dB; 29 to 30 of 30 dies cannot be trimmed | model, C | missed |
+| Model full-range INL and DNL, nominal die (endpoint fit) | | INL 0.29, 0.36, 0.13 LSB; DNL 0.13, 0.25, 0.13 LSB | model, C | printed |
+| Model coarse thresholds from the flash's run, largest error (project row) | at most 19 mV | 2.49 mV | schematic, C | met |
+| Logic bench failures and unknown outputs after reset (logic_bench, logic_reset) | 0, 0 | 0, 0 (2,449 conversions checked, both modes) | RTL around the ideal model, C | met |
+| Logic routed: violations; setup and hold slack at slow and fast Liberty, 5 % derate | 0; at least 0 ns | 0; setup 0.118 and 0.631 ns, hold 0.283 and 0.087 ns | routed layout with extracted parasitics, C | met |
+| Comparator offset sigma, T8, 30 samples (cmp_offset) | at most 7 mV | 3.71 mV; T2 3.89 mV, T14 3.59 mV | schematic, C | met |
+| Comparator offset mean +- 3 sigma, T2, T8, T14, every corner (project rows) | within 19 mV | -15.7 to 11.9 mV | schematic, C | met |
+| Subtractor error 15 ns after the DAC switches, ss_cold (sub_settle) | at most 1.5 mV | 0.051 mV | schematic, C | met |
+| Subtractor output at zero residue (project row) | within 3 mV | 0.22 to 2.65 mV | schematic, C | met |
+| Op-amp phase margin, amplify loop by double injection at its input pins, worse of coarse codes 3 and 4 (opamp_lg) | at least 55 deg | 61.2, 63.5 and 66.2 deg at ff_hot, tt and ss_cold | schematic with the extracted V2D as load, C | met |
+| The same at 1.08 and 1.32 V and -40 and 105 C, each corner's process and resistors (project row) | at least 55 deg | 58.7 deg at ff, 1.32 V, -40 C; 58.7 to 67.6 deg over the twelve crossings | schematic, C | met |
+| Op-amp common-mode loop phase margin (opamp_lg) | at least 55 deg | 67.7 to 69.5 deg; 65.6 deg at the crossings (design runs of 2026-12-22 on the same circuit) | schematic, C | met |
+| Start-up over 28 conversions, the last three within 2 mV (startup) | at most 1000 ns | 301, 351 and 201 ns at tt, ss_cold and ff_hot | schematic, C | met |
+| V2D delay difference from its best-fit line, in vernier steps, at 600 mV and at the subtractor's settled common mode (v2d_lin) | at most 0.5 LSB | 0.26, 0.64 and 0.16 LSB at tt, ss_cold, ff_hot | extracted, C | missed at ss_cold |
+| The same in the V2D's own configuration (signoff/v2d.toml) | at most 0.5 LSB | no figure in C: run at a lower priority beside the converter's configuration, the bench's subtractor run passed its 1800 s wall-clock limit at every corner; 0.26, 0.64 and 0.16 LSB in A | extracted, A and C | missed at ss_cold; not measured in C |
+| V2D layout: DRC, LVS, extraction (signoff/v2d.toml) | clean, matched | no violation; devices and ports match; 3,688 um2 | layout, C | met |
+| V2D gain against the vernier step at code 16 (project row) | 0.9 to 1.1 | 0.947 to 0.972 | extracted, C | met |
+| Trim margin (project row) | at least 1 code | 11 to 13 codes (codes 20, 18, 20; 20, 18, 22 at the subtractor's common mode) | extracted, C | met |
+| Sampling switch stress (project row) | at most 1.32 V | 1.185 to 1.300 V | schematic, C | met |
+| DAC switch resistance (project row) | at most 1 kohm | 549 to 625 ohm | schematic, C | met |
+| Vernier step sigma a stage, 30 samples (project rows) | at most 0.5 ps | 6.9 to 15.5 ps (stage to stage 5.4 to 9.5 ps); three sizing attempts, best 3.09 ps on an unusable step | schematic, C | out of reach |
+| Delay-comparator offset sigma, 30 samples (project row) | at most 1.0 ps | 2.2 to 6.2 ps; three sizing attempts, best 2.13 ps at tt | schematic, C | out of reach |
+| V2D offset sigma, 30 samples (project row) | at most 0.21 LSB | 5.0 to 6.4 LSB; three sizing attempts, best 4.17 LSB extracted | extracted, C; attempts from design runs | out of reach |
 
-Run A did not finish inside this work's time: under the machine's load the
-typical ramp and start-up reached their time limits, and the bins, mismatch
-and fault runs had not ended when the figures above were read (see Simulation
-time). The rows marked with a design run were run alone with `signoff sim`.
+Run C ended inside CI's limit, with both configurations OPEN: every row not
+met stands in signoff/pending. The rows marked with a design run were run
+alone with `signoff sim`.
 
 The whole converter converts the typical ramp within 1 LSB of the ideal
 transfer, through the transistor comparators, DAC, subtractor, drawn V2D,
@@ -244,22 +242,17 @@ model bench costs about 30 core-minutes a corner, nearly all of it in its block
 simulations (the model itself takes about 3 minutes for the tone, the trim
 searches and 30 dies).
 
-The last whole CI run on a clean clone (run A, commit 22a71b3, on this
-machine's 8 cores, `nproc` 8) ran both sign-off configurations side by side
-with about 30 simulations at once. The V2D's configuration ended after 51
-minutes (SIGNOFF OPEN). The converter's configuration was still running after
-130 minutes, past CI's 120-minute cut, when the figures above were read
-(doc/notes/ci-time-overrun.md): the typical ramp reached its
-88-minute limit and start-up its 60-minute limit at every corner, because each
-process got about a third of a core. Its CPU and wall time were not measured to
-the end. After it, the CI load was cut and the limits widened (the commit after
-22a71b3): v2d_lin runs its linearity alone in CI (its gain sweep is
-`make v2d-gain`), the model's
-circuit fault reruns a flash-only bench, the vernier decks keep their short
-runs, the bins conversions run in four pieces and start with the other long
-runs, and the V2D's configuration runs at a lower priority. That whole CI has
-not been run in this state, so its time is not measured. From the runs above it
-is estimated at about 600 core-minutes, past the specification's aim of 240
-core-minutes and close to the 90-minute rule (signoff/pending, ci-cpu). The ramp
-after trim at every corner is left out of CI because it would add about 200
-core-minutes a corner.
+The last whole CI run on a clean clone (run C, commit e2757f4, on this
+machine's 8 cores, `nproc` 8) took 99 minutes of wall time and 721 core-minutes
+of CPU (user time of `.ci/run`), with both sign-off configurations side by side.
+That is past the 90-minute rule and far past the specification's aim of 30
+minutes (240 core-minutes), though inside CI's 120-minute cut (signoff/pending,
+ci-cpu). The typical ramp alone takes eight pieces of about 1,735 s of one core
+each (about 230 core-minutes, 347 s a conversion at that load); the other long
+runs are start-up, the model bench and v2d_lin at three corners each, v2d_lin in
+both configurations (their CPU was not measured one by one). The bins conversions began 75 minutes into the run
+and ended it. The V2D's configuration, at a lower priority, got so little of the
+cores that v2d_lin's subtractor run passed its 1800 s wall-clock limit at every
+corner, so that configuration gave no linearity figure. The ramp after trim at
+every corner is left out of CI because it would add about 200 core-minutes a
+corner.
