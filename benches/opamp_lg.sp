@@ -83,10 +83,11 @@ VSHIFT hold ocm -0.17
 LHOLD hold cmc 1Meg
 
 * CMC's gates, replicated on the node that loses them at the common-mode break; the 1e15 ohm
-* feed becomes 1m in that ac run only, so the transient sees the gates once
+* feed becomes 1m in that ac run only, so the transient sees the gates once. They are the
+* op-amp's M11, M16 and M17 and must follow their sizes in xschem/opamp.sch.
 XGC 0 gc 0 0 sg13_lv_nmos w=3.3u l=1u ng=2 m=1
-XGS1 0 gc 0 0 sg13_lv_nmos w=16u l=1u ng=8 m=1
-XGS2 0 gc 0 0 sg13_lv_nmos w=16u l=1u ng=8 m=1
+XGS1 0 gc 0 0 sg13_lv_nmos w=24u l=1u ng=12 m=1
+XGS2 0 gc 0 0 sg13_lv_nmos w=24u l=1u ng=12 m=1
 RGC cmc gc 1e15
 
 * a starting guess for every operating point: the outputs low are a second DC state of this bench
@@ -111,9 +112,11 @@ set vdd_level = $&vdd_level
 
 * five conversions with the real switched-capacitor CMFB from VSHIFT's own level; CMC and the
 * output common mode late in the amplify phases of the fourth (code 3) and fifth (code 4).
-* Moving CMC to VBN first left no operating point at ss_cold. A 100 ps step reads the same
-* margins within 0.01 deg as 20 ps (ff, 1.32 V, -40 C) in half the time; the edges are breakpoints.
-tran 100p 238.5n
+* Moving CMC to VBN first left no operating point at ss_cold. A 100 ps maximum step reads the
+* same margins within 0.01 deg as 20 ps (ff, 1.32 V, -40 C) in half the time; the edges are
+* breakpoints. The print step stays 20 ps, which sets the first step: with 100 ps the first step
+* failed at VBN at ff, 1.08 V, -40 C.
+tran 20p 238.5n 0 100p
 let cm_tran = (v(outp)+v(outn))/2
 meas tran cmc_code3 find v(cmc) at=188n
 meas tran cm_code3 find cm_tran at=188n

@@ -88,7 +88,7 @@ the same run and corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
 | Subtractor output at zero residue (project row) | within 3 mV | 0.22 to 2.65 mV | schematic, C | met |
 | Op-amp phase margin, amplify loop by double injection at its input pins, worse of coarse codes 3 and 4 (opamp_lg) | at least 55 deg | 61.2, 63.5 and 66.2 deg at ff_hot, tt and ss_cold | schematic with the extracted V2D as load, C | met |
 | The same at 1.08 and 1.32 V and -40 and 105 C, each corner's process and resistors (project row) | at least 55 deg | 58.7 deg at ff, 1.32 V, -40 C; 58.7 to 67.6 deg over the twelve crossings | schematic, C | met |
-| Op-amp common-mode loop phase margin (opamp_lg) | at least 55 deg | 67.7 to 69.5 deg; 65.6 deg at the crossings (design runs of 2026-12-22 on the same circuit) | schematic, C | met |
+| Op-amp common-mode loop phase margin (opamp_lg) | at least 55 deg | 68.8 to 70.1 deg; 66.8 deg at the crossings | schematic, design runs of 2026-12-22 | met |
 | Start-up over 28 conversions, the last three within 2 mV (startup) | at most 1000 ns | 301, 351 and 201 ns at tt, ss_cold and ff_hot | schematic, C | met |
 | V2D delay difference from its best-fit line, in vernier steps, at 600 mV and at the subtractor's settled common mode (v2d_lin) | at most 0.5 LSB | 0.26, 0.64 and 0.16 LSB at tt, ss_cold, ff_hot | extracted, C | missed at ss_cold |
 | The same in the V2D's own configuration (signoff/v2d.toml) | at most 0.5 LSB | no figure in C: run at a lower priority beside the converter's configuration, the bench's subtractor run passed its 1800 s wall-clock limit at every corner; 0.26, 0.64 and 0.16 LSB in A | extracted, A and C | missed at ss_cold; not measured in C |

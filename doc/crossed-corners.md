@@ -141,22 +141,22 @@ simulated with `signoff sim` on 2026-12-22 with the 120 uA second stage.
 
 | corner | phase margin (deg) | common-mode phase margin (deg) | met |
 |---|---|---|---|
-| sf | 63.8 | 67.8 | yes |
-| fs | 63.0 | 70.2 | yes |
-| ff_hot_low | 62.7 | 69.0 | yes |
-| ss_cold_high | 64.2 | 65.6 | yes |
-| ss_cold_rcfast | 61.8 | 65.1 | yes |
-| ff_hot_rcslow | 65.7 | 70.6 | yes |
-| tt_cold_rcfast | 60.3 | 68.8 | yes |
-| tt_hot_rcslow | 66.5 | 69.7 | yes |
-| ss_m40c_1v08 | 64.1 | 66.5 | yes |
-| ss_m40c_1v32 | 62.0 | 64.2 | yes |
-| ss_105c_1v08 | 65.7 | 66.0 | yes |
-| ss_105c_1v32 | 64.4 | 64.4 | yes |
+| sf | 63.8 | 68.6 | yes |
+| fs | 63.0 | 70.7 | yes |
+| ff_hot_low | 62.7 | 69.9 | yes |
+| ss_cold_high | 64.2 | 66.8 | yes |
+| ss_cold_rcfast | 61.8 | 66.4 | yes |
+| ff_hot_rcslow | 65.7 | 71.3 | yes |
+| tt_cold_rcfast | 60.3 | 69.2 | yes |
+| tt_hot_rcslow | 66.5 | 70.5 | yes |
+| ss_m40c_1v08 | 64.1 | 67.6 | yes |
+| ss_m40c_1v32 | 62.0 | 65.5 | yes |
+| ss_105c_1v08 | 65.7 | 67.3 | yes |
+| ss_105c_1v32 | 64.4 | 65.9 | yes |
 | ff_m40c_1v08 | 62.6 | 71.6 | yes |
-| ff_m40c_1v32 | 61.3 | 69.8 | yes |
-| ff_105c_1v08 | 64.8 | 70.5 | yes |
-| ff_105c_1v32 | 63.6 | 69.2 | yes |
+| ff_m40c_1v32 | 61.3 | 70.1 | yes |
+| ff_105c_1v08 | 64.8 | 71.1 | yes |
+| ff_105c_1v32 | 63.6 | 70.0 | yes |
 
 The margin is smallest where the devices are fast or cold and the capacitors are at bcs, which
 raises the loop's unity-gain frequency (132 MHz at tt_cold_rcfast against 106 MHz at tt). With

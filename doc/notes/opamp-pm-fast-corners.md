@@ -60,7 +60,7 @@ by about 80 uA, about 0.1 mW at 1.2 V.
 
 Design runs of 2026-12-22 (schematic, `signoff sim`): the amplify loop reads 61.2, 63.5 and
 66.2 deg at ff_hot, tt and ss_cold and at least 58.7 deg over their twelve supply and temperature
-crossings (worst at ff, 1.32 V, -40 C); the common-mode loop reads at least 65.6 deg over the same
-fifteen points. The subtractor's error 15 ns after the DAC switches at ss_cold is 0.051 mV against
+crossings (worst at ff, 1.32 V, -40 C); the common-mode loop reads at least 66.8 deg over the same
+fifteen points, with the bench's copies of CMC's gates (M16 and M17) widened with them. The subtractor's error 15 ns after the DAC switches at ss_cold is 0.051 mV against
 1.5 mV, and its output at zero residue 0.22 to 2.65 mV against 3 mV. The crossed corners are in
 doc/crossed-corners.md.
