@@ -59,9 +59,10 @@ fired and F counts the delay comparators at which the UP edge still led.
 
 The figures below come from sign-off runs (`signoff run signoff/adc.toml` and
 `signoff run signoff/v2d.toml`, signoff 1.6c) made by this project's CI script on
-clean clones, and name their run: **C** is the run of commit e2757f4 on
-2026-12-22, **A** the run of commit 22a71b3 on 2026-12-21, for the row that C
-could not measure. The tables each run wrote are in
+clean clones, and name their run: **D** is the run of commit c6ed4df on
+2026-12-22, **C** the run of commit e2757f4 the same day, whose circuits D
+shares (D changed opamp_lg's common-mode break alone), and **A** the run of
+commit 22a71b3 on 2026-12-21, for the row that C could not measure. The tables each run wrote are in
 build/signoff/adc/spec/ and build/signoff/v2d/spec/. The V2D is simulated from its
 extracted layout, every other block from its schematic with wire estimates, and
 the model from its parameters, which its bench takes from block simulations in
@@ -88,10 +89,10 @@ the same run and corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
 | Subtractor output at zero residue (project row) | within 3 mV | 0.22 to 2.65 mV | schematic, C | met |
 | Op-amp phase margin, amplify loop by double injection at its input pins, worse of coarse codes 3 and 4 (opamp_lg) | at least 55 deg | 61.2, 63.5 and 66.2 deg at ff_hot, tt and ss_cold | schematic with the extracted V2D as load, C | met |
 | The same at 1.08 and 1.32 V and -40 and 105 C, each corner's process and resistors (project row) | at least 55 deg | 58.7 deg at ff, 1.32 V, -40 C; 58.7 to 67.6 deg over the twelve crossings | schematic, C | met |
-| Op-amp common-mode loop phase margin (opamp_lg) | at least 55 deg | 68.8 to 70.1 deg; 66.8 deg at the crossings | schematic, design runs of 2026-12-22 | met |
+| Op-amp common-mode loop phase margin (opamp_lg) | at least 55 deg | 68.8 to 70.1 deg; 66.8 deg at the crossings (design runs of 2026-12-22) | schematic, D | met |
 | Start-up over 28 conversions, the last three within 2 mV (startup) | at most 1000 ns | 301, 351 and 201 ns at tt, ss_cold and ff_hot | schematic, C | met |
 | V2D delay difference from its best-fit line, in vernier steps, at 600 mV and at the subtractor's settled common mode (v2d_lin) | at most 0.5 LSB | 0.26, 0.64 and 0.16 LSB at tt, ss_cold, ff_hot | extracted, C | missed at ss_cold |
-| The same in the V2D's own configuration (signoff/v2d.toml) | at most 0.5 LSB | no figure in C: run at a lower priority beside the converter's configuration, the bench's subtractor run passed its 1800 s wall-clock limit at every corner; 0.26, 0.64 and 0.16 LSB in A | extracted, A and C | missed at ss_cold; not measured in C |
+| The same in the V2D's own configuration (signoff/v2d.toml) | at most 0.5 LSB | no figure in C or D: run at a lower priority beside the converter's configuration, the bench's subtractor run passed its 1800 s wall-clock limit at every corner; 0.26, 0.64 and 0.16 LSB in A | extracted, A, C and D | missed at ss_cold; not measured in C or D |
 | V2D layout: DRC, LVS, extraction (signoff/v2d.toml) | clean, matched | no violation; devices and ports match; 3,688 um2 | layout, C | met |
 | V2D gain against the vernier step at code 16 (project row) | 0.9 to 1.1 | 0.947 to 0.972 | extracted, C | met |
 | Trim margin (project row) | at least 1 code | 11 to 13 codes (codes 20, 18, 20; 20, 18, 22 at the subtractor's common mode) | extracted, C | met |
@@ -101,7 +102,7 @@ the same run and corner. The corners are tt (1.2 V, 27 C), ss_cold (1.08 V,
 | Delay-comparator offset sigma, 30 samples (project row) | at most 1.0 ps | 2.2 to 6.2 ps; three sizing attempts, best 2.13 ps at tt | schematic, C | out of reach |
 | V2D offset sigma, 30 samples (project row) | at most 0.21 LSB | 5.0 to 6.4 LSB; three sizing attempts, best 4.17 LSB extracted | extracted, C; attempts from design runs | out of reach |
 
-Run C ended inside CI's limit, with both configurations OPEN: every row not
+Runs C and D ended inside CI's limit, with both configurations OPEN: every row not
 met stands in signoff/pending. The rows marked with a design run were run
 alone with `signoff sim`.
 
@@ -242,13 +243,14 @@ model bench costs about 30 core-minutes a corner, nearly all of it in its block
 simulations (the model itself takes about 3 minutes for the tone, the trim
 searches and 30 dies).
 
-The last whole CI run on a clean clone (run C, commit e2757f4, on this
-machine's 8 cores, `nproc` 8) took 99 minutes of wall time and 721 core-minutes
-of CPU (user time of `.ci/run`), with both sign-off configurations side by side.
+The last whole CI run on a clean clone (run D, commit c6ed4df, on this
+machine's 8 cores, `nproc` 8) took 93 minutes of wall time and 688 core-minutes
+of CPU (user time of `.ci/run`), with both sign-off configurations side by side;
+run C (commit e2757f4) took 99 minutes and 721 core-minutes.
 That is past the 90-minute rule and far past the specification's aim of 30
 minutes (240 core-minutes), though inside CI's 120-minute cut (signoff/pending,
-ci-cpu). The typical ramp alone takes eight pieces of about 1,735 s of one core
-each (about 230 core-minutes, 347 s a conversion at that load); the other long
+ci-cpu). The typical ramp alone takes eight pieces of 1,700 to 1,760 s of one
+core each (about 230 core-minutes); the other long
 runs are start-up, the model bench and v2d_lin at three corners each, v2d_lin in
 both configurations (their CPU was not measured one by one). The bins conversions began 75 minutes into the run
 and ended it. The V2D's configuration, at a lower priority, got so little of the

@@ -15,8 +15,8 @@ start with the other long runs. The V2D's configuration runs at a lower priority
 start-up and bins limits are 105, 110 and 95 minutes. Each change was run on its own bench.
 
 Timed since on clean clones: the CI run of commit 833da4a took 104 minutes and 768 core-minutes,
-and that of e2757f4, with opamp_lg's transient at a 100 ps step, 99 minutes and 721
-core-minutes. Both ended inside the 120-minute cut and past the 90-minute rule (signoff/pending,
+that of e2757f4, with opamp_lg's transient at a 100 ps step, 99 minutes and 721
+core-minutes, and that of c6ed4df 93 minutes and 688 core-minutes. Both ended inside the 120-minute cut and past the 90-minute rule (signoff/pending,
 ci-cpu). In the run of e2757f4 the typical ramp's eight pieces took about 230 core-minutes, the
 bins pieces started 75 minutes in and ended the run, and the V2D's configuration, at the lower
 priority, got so little CPU that v2d_lin's subtractor run passed its 1800 s wall-clock limit at
